@@ -1,0 +1,36 @@
+* Telescopic-cascode OTA
+
+* OUTP rises with INP. CMC trims part of the load for the common-mode loop.
+.subckt ota INP INN OUTP OUTN CMC VBN VBNC VBP VBPC VDD VSS
+
+* tail
+XM0 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=78 l=0.5 nf=13 ad=12.2 as=12.2 pd=46.1 ps=46.1 $ 13 fingers of the 6 um bias diode, 260 uA
+
+* input pair
+XM1 DN INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 nf=8 ad=13 as=13 pd=47.6 ps=47.6 $ lvt for tail headroom at ss_cold; 40 um2 for 1.2 mV sigma
+XM2 DP INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 nf=8 ad=13 as=13 pd=47.6 ps=47.6 $ gm about 2.2 mS in moderate inversion
+
+* n cascodes
+XM3 OUTN VBNC DN VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 nf=3 ad=5.8 as=5.8 pd=21.2 ps=21.2 $ low Vgs keeps VBNC within the bias compliance
+XM4 OUTP VBNC DP VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 nf=3 ad=5.8 as=5.8 pd=21.2 ps=21.2 $ same density as the VBNC replica
+
+* p cascodes
+XM5 OUTN VBPC SN VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=5 ad=6.96 as=6.96 pd=25.7 ps=25.7 $ lvt so that VBPC stays above 0.4 V at ss_cold
+XM6 OUTP VBPC SP VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=5 ad=6.96 as=6.96 pd=25.7 ps=25.7 $ same density as the VBPC replica
+
+* fixed loads
+XM7 SN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=5 ad=6.96 as=6.96 pd=25.7 ps=25.7 $ long L for matching and output resistance
+XM8 SP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=5 ad=6.96 as=6.96 pd=25.7 ps=25.7 $ five fingers of the 8 um bias diode
+
+* common-mode controlled loads
+XM9 SN CMC VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=5 ad=1.74 as=1.74 pd=7.74 ps=7.74 $ small gate area keeps the CMFB divider near 0.5
+XM10 SP CMC VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=5 ad=1.74 as=1.74 pd=7.74 ps=7.74 $ five fingers of the 2 um bias diode
+
+* wiring
+CWN DN VSS 5f
+CWP DP VSS 5f
+CWT TAIL VSS 8f
+CWSN SN VSS 5f
+CWSP SP VSS 5f
+
+.ends ota

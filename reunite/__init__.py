@@ -1,0 +1,1 @@
+"""reunite-sar measurements, tester trim and command benches."""

@@ -1,0 +1,54 @@
+"""Redundancy bench: residue at the coarse comparator's own trip point"""
+
+import sys
+
+from . import mdac, spice
+
+SEARCH = 0.03
+STEPS = 12
+ASIDE = 0.2e-3
+
+
+def trip_point(decide, low=-SEARCH, high=SEARCH, steps=STEPS):
+    """Input at which decide(vin) turns from 0 to 1, by bisection."""
+    if decide(low) != 0 or decide(high) != 1:
+        raise ValueError(f"the decision does not turn from 0 to 1 between {low * 1e3:+.1f} and {high * 1e3:+.1f} mV")
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if decide(middle):
+            high = middle
+        else:
+            low = middle
+    return (low + high) / 2
+
+
+def main():
+    setup = spice.Setup()
+    print(f"redundancy bench at {setup.corner}, sample {setup.seed or 'nominal'}", flush=True)
+
+    # Trip point of the first coarse decision, which the ideal puts at 0 V
+    with mdac.Stage(setup, [(None, None), (None, 15), (None, 16)], "redundancy", comparator=True) as stage:
+        def decide(vin):
+            stage.set_input(vin)
+            decision = stage.decision(0)
+            print(f"input {vin * 1e3:+.4f} mV: decision {decision}", flush=True)
+            return decision
+
+        trip = trip_point(decide)
+
+        # Residue just below the trip point with code 15, just above it with code 16
+        stage.set_input(trip - ASIDE)
+        below = stage.residues(16, count=2)[1]
+        stage.set_input(trip + ASIDE)
+        above = stage.residues(16, count=3)[2]
+    print(f"residues {below:+.4f} V (code 15) and {above:+.4f} V (code 16)", flush=True)
+    print(f"trip_mv = {trip * 1e3:.4f}")
+    print(f"residue_peak_v = {max(abs(below), abs(above)):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError) as error:
+        print(f"redundancy bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,36 @@
+"""Staircase bench: trim at 27 C, then the whole converter on ten DC levels"""
+
+import sys
+
+import numpy as np
+
+from . import converter, linearity, mdac, spice, trim_bench
+
+LEVELS = [float(level) for level in np.linspace(-0.45, 0.45, 10) + 0.0004]
+WARM_UP = 0.0
+
+
+def main():
+    setup = spice.Setup()
+    print(f"staircase bench at {setup.corner}", flush=True)
+
+    # Find the trim code on the MDAC alone at 27 C and 1.8 V
+    with mdac.Stage(setup, trim_bench.conversions(), "staircase_trim", temp=27, vdd=1.8) as stage:
+        code, error, _ = trim_bench.tester_search(stage, log=lambda line: print(line, flush=True))
+    print(f"trim code {code} at 27 C, gain error {100 * error:+.4f} %", flush=True)
+
+    # Convert the staircase with that code
+    codes, _ = converter.convert(setup, [WARM_UP] + LEVELS, code, "staircase")
+    for level, output in zip(LEVELS, codes[1:]):
+        print(f"input {level:+.4f} V: code {output}", flush=True)
+    errors = linearity.fit_errors(LEVELS, codes[1:])
+    print(f"trim_code = {code}")
+    print(f"code_error_lsb = {float(np.max(np.abs(errors))):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError) as error:
+        print(f"staircase bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

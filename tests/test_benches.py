@@ -1,0 +1,112 @@
+"""Measurements of the command benches"""
+
+import math
+
+import numpy as np
+import pytest
+
+from reunite import converter, mdac, power, redundancy, residue, spice
+
+
+def test_values_reads_measures_and_skips_other_lines():
+    log = "\n".join(["res0                =  2.504286e-01", "res1                =  -2.503384e-01 from= 1e-9",
+                     "Reference value :  5.2e-07", "vdd#branch = nonsense", "Res0 = 3e-3"])
+    assert spice.values(log) == {"res0": 3e-3, "res1": -0.2503384}
+
+
+def test_read_table_names_columns_and_refuses_a_short_file(tmp_path):
+    path = tmp_path / "table.txt"
+    path.write_text("0 1.0 0 2.0\n1e-9 1.5 1e-9 2.5\n")
+    table = spice.read_table(path, ["v(a)", "v(b)"])
+    assert list(table["v(b)"]) == [2.0, 2.5]
+    with pytest.raises(spice.SimulationError):
+        spice.read_table(path, ["v(a)", "v(b)", "v(c)"])
+
+
+def test_ideal_residue_and_coarse_bits():
+    assert mdac.ideal_residue(0.0, 15) == pytest.approx(0.25)
+    assert mdac.ideal_residue(0.0, 16) == pytest.approx(-0.25)
+    assert mdac.coarse_bits(16) == [1, 0, 0, 0, 0]
+    assert mdac.coarse_bits(1) == [0, 0, 0, 0, 1]
+    with pytest.raises(ValueError):
+        mdac.coarse_bits(32)
+
+
+def test_residue_line_error_known_answer():
+    levels = residue.inputs()
+    outputs = [16 * level for level in levels]
+    assert residue.line_error_pct(levels, outputs) == pytest.approx(0, abs=1e-9)
+    bent = [16 * level + 2.0 * level ** 2 for level in levels]
+    # A parabola's largest distance from its own best-fit line, worked by hand for nine even points
+    span = levels[-1] - levels[0]
+    half = span / 2
+    mean_square = half ** 2 * (2 * sum(k * k for k in range(1, 5)) / 9) / 16
+    expected = 2.0 * (half ** 2 - mean_square)
+    assert residue.line_error_pct(levels, bent) == pytest.approx(100 * expected, rel=1e-6)
+    assert residue.line_error_pct(levels, [2 * value for value in bent]) == pytest.approx(200 * expected, rel=1e-6)
+
+
+def test_residue_refuses_a_falling_or_missing_output():
+    levels = residue.inputs()
+    with pytest.raises(ValueError):
+        residue.line_error_pct(levels, [-16 * level for level in levels])
+    with pytest.raises(ValueError):
+        residue.line_error_pct(levels, [math.nan] * len(levels))
+
+
+@pytest.mark.parametrize("trip", [-0.0123, 0.0, 0.0071])
+def test_trip_point_bisection(trip):
+    found = redundancy.trip_point(lambda vin: int(vin > trip))
+    assert found == pytest.approx(trip, abs=2 * redundancy.SEARCH / 2 ** redundancy.STEPS)
+
+
+def test_trip_point_refuses_a_swapped_decision():
+    with pytest.raises(ValueError):
+        redundancy.trip_point(lambda vin: int(vin < 0.001))
+
+
+def table_for(codes, vdd=1.8, drdy=True):
+    times = np.arange(0, converter.read_time(len(codes) - 1) + 30e-9, 0.5e-9)
+    table = {"time": times, "v(drdy)": np.zeros(times.size)}
+    for bit in range(10):
+        table[f"v(dout{bit})"] = np.zeros(times.size)
+    for index, code in enumerate(codes):
+        start = converter.read_time(index) - 2 * converter.CLOCK
+        window = (times >= start) & (times < start + converter.CLOCK)
+        if drdy:
+            table["v(drdy)"][window] = vdd
+        for bit in range(10):
+            table[f"v(dout{bit})"][(times >= start) & (times < start + 10 * converter.CLOCK)] = vdd * ((code >> bit) & 1)
+    return table
+
+
+def test_decode_reads_each_word_in_order():
+    codes = [5, 1000, 513]
+    assert converter.decode(table_for(codes), 3, 1.8) == codes
+    assert converter.decode(table_for(codes[::-1]), 3, 1.8) == codes[::-1]
+
+
+def test_decode_fails_without_drdy_or_with_a_half_level():
+    with pytest.raises(spice.SimulationError):
+        converter.decode(table_for([5, 6]), 3, 1.8)
+    with pytest.raises(spice.SimulationError):
+        converter.decode(table_for([5, 6], drdy=False), 2, 1.8)
+    table = table_for([5, 6])
+    table["v(dout0)"][:] = 0.9
+    with pytest.raises(spice.SimulationError):
+        converter.decode(table, 2, 1.8)
+
+
+def test_setup_needs_signoff_variables():
+    with pytest.raises(spice.SimulationError):
+        spice.Setup({})
+
+
+def test_mean_power_known_answer_and_sign():
+    times = np.linspace(0, 100e-9, 1001)
+    table = {"time": times, "i(vdd)": np.where(times < 50e-9, -1e-3, -3e-3)}
+    assert power.mean_power(table, 0, 100e-9, 1.8) == pytest.approx(1.8 * 2e-3, rel=1e-3)
+    assert power.mean_power(table, 50e-9, 100e-9, 1.8) == pytest.approx(1.8 * 3e-3, rel=1e-3)
+    assert power.mean_power(table, 0, 50e-9, 1.8) == pytest.approx(1.8 * 1e-3, rel=5e-3)
+    with pytest.raises(ValueError):
+        power.mean_power(table, 100e-9, 0, 1.8)

@@ -1,0 +1,80 @@
+"""Code error against a best-fit line"""
+
+import math
+
+import pytest
+
+from reunite.linearity import agreement, code_error, fit_errors
+
+LEVELS = [-0.45 + 0.1 * k for k in range(10)]
+
+
+def ideal(level):
+    return 512 + 1024 * level
+
+
+def residuals_by_hand(levels, codes):
+    count = len(levels)
+    mean_level = sum(levels) / count
+    mean_code = sum(codes) / count
+    spread = sum((level - mean_level) ** 2 for level in levels)
+    slope = sum((level - mean_level) * (code - mean_code) for level, code in zip(levels, codes)) / spread
+    return [code - mean_code - slope * (level - mean_level) for level, code in zip(levels, codes)]
+
+
+def test_straight_line_has_no_error():
+    codes = [ideal(level) + 3.0 for level in LEVELS]
+    assert code_error(LEVELS, codes) == pytest.approx(0, abs=1e-9)
+
+
+def test_one_code_off_by_one_lsb():
+    # The fit takes up the leverage share, 1/10 + 20.25/82.5 of the first point
+    codes = [ideal(level) for level in LEVELS]
+    codes[0] += 1
+    expected = 1 - (0.1 + 20.25 / 82.5)
+    assert code_error(LEVELS, codes) == pytest.approx(expected, rel=1e-6)
+    codes[0] += 1
+    assert code_error(LEVELS, codes) == pytest.approx(2 * expected, rel=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(1.0, -1.5), (-1.5, 1.0)])
+def test_worst_of_two_unequal_errors_in_both_orders(first, second):
+    codes = [ideal(level) for level in LEVELS]
+    codes[2] += first
+    codes[7] += second
+    by_hand = residuals_by_hand(LEVELS, codes)
+    assert code_error(LEVELS, codes) == pytest.approx(max(map(abs, by_hand)), rel=1e-6)
+    assert list(fit_errors(LEVELS, codes)) == pytest.approx(by_hand, abs=1e-9)
+
+
+def test_gain_and_offset_are_removed():
+    codes = [100 + 900 * level for level in LEVELS]
+    codes[5] -= 1.2
+    assert code_error(LEVELS, codes) == pytest.approx(max(map(abs, residuals_by_hand(LEVELS, codes))), rel=1e-6)
+
+
+def test_falling_codes_are_refused():
+    with pytest.raises(ValueError, match="fall"):
+        code_error(LEVELS, [ideal(-level) for level in LEVELS])
+
+
+@pytest.mark.parametrize("levels, codes", [
+    (LEVELS, [ideal(level) for level in LEVELS[:-1]]),
+    (LEVELS[:2], [0, 1]),
+    (LEVELS, [math.nan] + [ideal(level) for level in LEVELS[1:]]),
+    ([0.1] * 10, list(range(10))),
+])
+def test_missing_or_garbled_input_fails(levels, codes):
+    with pytest.raises(ValueError):
+        code_error(levels, codes)
+
+
+def test_agreement_compares_worst_errors():
+    model = [ideal(level) for level in LEVELS]
+    circuit = list(model)
+    model[3] += 1
+    circuit[6] -= 2
+    expected = abs(code_error(LEVELS, model) - code_error(LEVELS, circuit))
+    assert agreement(LEVELS, model, circuit) == pytest.approx(expected)
+    assert agreement(LEVELS, circuit, model) == pytest.approx(expected)
+    assert expected > 0.5
