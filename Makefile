@@ -20,6 +20,7 @@ cosim: $(COSIM_DIR)/ctrl_cosim.so
 # for a vector wider than 32 bits, so a widened copy is built instead.
 # --x-initial-edge lets a reset that is low from time 0 still trigger the
 # asynchronous reset, because the model sees no edge on it otherwise.
+# vlnggen names the library after the first *.v argument, hence the copy.
 $(COSIM_DIR)/ctrl_cosim.so: rtl/sar_ctrl.sv rtl/ctrl_cosim.sv
 	rm -rf $(COSIM_DIR)
 	mkdir -p $(COSIM_DIR)
