@@ -1,88 +1,89 @@
 * phase_gen: non-overlap and switch drivers
 
+* Phase line driver, about 0.3 pF of TG gates and wire on each line
+.subckt phase_driver A Y VDD VSS
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=4
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4
+.ends phase_driver
+
 .subckt phase_gen C_SMP_I C_TOP_I F_SMP_I F_TOP_I M_HOLD_I M_EST_I M_LS_I
 + TRIM_I4 TRIM_I3 TRIM_I2 TRIM_I1 TRIM_I0
 + C_SMP C_TOP F_SMP F_TOP HOLD HOLD_B EST EST_B LS LS_B NLS NLS_B AMP AMP_B
 + TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TRIM4_B TRIM3_B TRIM2_B TRIM1_B TRIM0_B VDD VSS
 
-* One clkdlybuf4s50_1 is a step of about 0.35 ns at tt (0.28 ns at ff_hot,
-* 0.47 ns at ss_cold). An edge that must wait is made by an AND or NOR with a
+* Each delay is one minimum inverter slowed by a MIM cap and squared up by a
+* second inverter. An edge that must wait is made by a NAND or NOR with a
 * delayed copy of its own input, and an edge that breaks passes undelayed.
-* dlygate4sd3_1 would be the usual choice but fails the ss model's parameter check.
 
 * Top plates, undelayed
-xctop C_TOP_I VSS VSS VDD VDD C_TOP sky130_fd_sc_hd__buf_2
-xftop F_TOP_I VSS VSS VDD VDD F_TOP sky130_fd_sc_hd__buf_2
+xctop C_TOP_I VSS VSS VDD VDD C_TOP sky130_fd_sc_hd__buf_1
+xftop F_TOP_I VSS VSS VDD VDD F_TOP sky130_fd_sc_hd__buf_1
 
-* Coarse sampling, falls 4 steps after its top plate and rises after 6,
+* Coarse sampling, falls about 1.4 ns after its top plate and rises later,
 * once the coarse switch lines have cleared
-xcs1 C_SMP_I VSS VSS VDD VDD cs1 sky130_fd_sc_hd__clkdlybuf4s50_1
-xcs2 cs1 VSS VSS VDD VDD cs2 sky130_fd_sc_hd__clkdlybuf4s50_1
-xcs3 cs2 VSS VSS VDD VDD cs3 sky130_fd_sc_hd__clkdlybuf4s50_1
-xcs4 cs3 VSS VSS VDD VDD cs4 sky130_fd_sc_hd__clkdlybuf4s50_1
-xcs5 cs4 VSS VSS VDD VDD cs5 sky130_fd_sc_hd__clkdlybuf4s50_1
-xcs6 cs5 VSS VSS VDD VDD cs6 sky130_fd_sc_hd__clkdlybuf4s50_1
-xcsmp cs4 cs6 VSS VSS VDD VDD C_SMP sky130_fd_sc_hd__and2_2
+xcs1 C_SMP_I VSS VSS VDD VDD cs_slow sky130_fd_sc_hd__inv_1
+xccs cs_slow VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcs2 cs_slow VSS VSS VDD VDD C_SMP sky130_fd_sc_hd__inv_1
 
-* Fine sampling, both edges 4 steps late
-xfs1 F_SMP_I VSS VSS VDD VDD fs1 sky130_fd_sc_hd__clkdlybuf4s50_1
-xfs2 fs1 VSS VSS VDD VDD fs2 sky130_fd_sc_hd__clkdlybuf4s50_1
-xfs3 fs2 VSS VSS VDD VDD fs3 sky130_fd_sc_hd__clkdlybuf4s50_1
-xfs4 fs3 VSS VSS VDD VDD fs4 sky130_fd_sc_hd__clkdlybuf4s50_1
-xfsmp fs4 VSS VSS VDD VDD F_SMP sky130_fd_sc_hd__buf_2
+* Fine sampling, both edges about 1.4 ns late
+xfs1 F_SMP_I VSS VSS VDD VDD fs_slow sky130_fd_sc_hd__inv_1
+xcfs fs_slow VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xfs2 fs_slow VSS VSS VDD VDD F_SMP sky130_fd_sc_hd__inv_1
 
-* Level shift, both edges 7 steps late, and NLS rising 10 steps late
-xls1 M_LS_I VSS VSS VDD VDD ls1 sky130_fd_sc_hd__clkdlybuf4s50_1
-xls2 ls1 VSS VSS VDD VDD ls2 sky130_fd_sc_hd__clkdlybuf4s50_1
-xls3 ls2 VSS VSS VDD VDD ls3 sky130_fd_sc_hd__clkdlybuf4s50_1
-xls4 ls3 VSS VSS VDD VDD ls4 sky130_fd_sc_hd__clkdlybuf4s50_1
-xls5 ls4 VSS VSS VDD VDD ls5 sky130_fd_sc_hd__clkdlybuf4s50_1
-xls6 ls5 VSS VSS VDD VDD ls6 sky130_fd_sc_hd__clkdlybuf4s50_1
-xls7 ls6 VSS VSS VDD VDD ls7 sky130_fd_sc_hd__clkdlybuf4s50_1
-xls8 ls7 VSS VSS VDD VDD ls8 sky130_fd_sc_hd__clkdlybuf4s50_1
-xls9 ls8 VSS VSS VDD VDD ls9 sky130_fd_sc_hd__clkdlybuf4s50_1
-xls10 ls9 VSS VSS VDD VDD ls10 sky130_fd_sc_hd__clkdlybuf4s50_1
-xnls M_LS_I ls10 VSS VSS VDD VDD nls_pre sky130_fd_sc_hd__nor2_2
+* Level shift, both edges about 2.5 ns late, and NLS rising 1 ns after that
+xls1 M_LS_I VSS VSS VDD VDD ls_slow sky130_fd_sc_hd__inv_1
+xcls ls_slow VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xls2 ls_slow VSS VSS VDD VDD ls_late sky130_fd_sc_hd__inv_1
+xls3 ls_late VSS VSS VDD VDD ls_late_b sky130_fd_sc_hd__inv_1
+xln1 ls_late VSS VSS VDD VDD ln_slow sky130_fd_sc_hd__inv_1
+xcln ln_slow VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xln2 ln_slow VSS VSS VDD VDD ln_late sky130_fd_sc_hd__inv_1
+xnls M_LS_I ln_late VSS VSS VDD VDD nls_pre sky130_fd_sc_hd__nor2_1
 
 * Hold waits for the end of level shift through the NLS edge
-xhold M_HOLD_I nls_pre VSS VSS VDD VDD hold_pre sky130_fd_sc_hd__and2_2
+xhold M_HOLD_I nls_pre VSS VSS VDD VDD hold_pre_b sky130_fd_sc_hd__nand2_1
 
-* Estimate rises 3 steps after hold falls
-xes1 M_EST_I VSS VSS VDD VDD es1 sky130_fd_sc_hd__clkdlybuf4s50_1
-xes2 es1 VSS VSS VDD VDD es2 sky130_fd_sc_hd__clkdlybuf4s50_1
-xes3 es2 VSS VSS VDD VDD es3 sky130_fd_sc_hd__clkdlybuf4s50_1
-xest M_EST_I es3 VSS VSS VDD VDD est_pre sky130_fd_sc_hd__and2_2
+* Estimate rises 1 ns after hold falls
+xes1 M_EST_I VSS VSS VDD VDD es_slow sky130_fd_sc_hd__inv_1
+xces es_slow VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xes2 es_slow VSS VSS VDD VDD es_late sky130_fd_sc_hd__inv_1
+xest M_EST_I es_late VSS VSS VDD VDD est_pre_b sky130_fd_sc_hd__nand2_1
 
-* Build amplify from hold's delayed complement and the delayed level shift,
-* never from EST and LS, which leave a gap at cycle 8.
-xhd1 M_HOLD_I VSS VSS VDD VDD hd1 sky130_fd_sc_hd__clkdlybuf4s50_1
-xhd2 hd1 VSS VSS VDD VDD hd2 sky130_fd_sc_hd__clkdlybuf4s50_1
-xhd3 hd2 VSS VSS VDD VDD hd3 sky130_fd_sc_hd__clkdlybuf4s50_1
-xnhold M_HOLD_I hd3 VSS VSS VDD VDD amp_est sky130_fd_sc_hd__nor2_2
-xamp amp_est ls7 VSS VSS VDD VDD amp_pre sky130_fd_sc_hd__or2_2
+* Build amplify from the delayed hold and the delayed level shift, never from
+* EST and LS, which leave a gap at cycle 8.
+xhd1 M_HOLD_I VSS VSS VDD VDD hd_slow sky130_fd_sc_hd__inv_1
+xchd hd_slow VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xhd2 hd_slow VSS VSS VDD VDD hd_late sky130_fd_sc_hd__inv_1
+xamp hd_late ls_late_b VSS VSS VDD VDD amp_pre sky130_fd_sc_hd__nand2_1
 
-* MDAC switch drivers, about 0.3 pF of TG gates and wire on each line
-xdhold hold_pre VSS VSS VDD VDD HOLD sky130_fd_sc_hd__clkbuf_8
-xdholdb hold_pre VSS VSS VDD VDD HOLD_B sky130_fd_sc_hd__clkinv_8
-xdest est_pre VSS VSS VDD VDD EST sky130_fd_sc_hd__clkbuf_8
-xdestb est_pre VSS VSS VDD VDD EST_B sky130_fd_sc_hd__clkinv_8
-xdls ls7 VSS VSS VDD VDD LS sky130_fd_sc_hd__clkbuf_8
-xdlsb ls7 VSS VSS VDD VDD LS_B sky130_fd_sc_hd__clkinv_8
-xdnls nls_pre VSS VSS VDD VDD NLS sky130_fd_sc_hd__clkbuf_8
-xdnlsb nls_pre VSS VSS VDD VDD NLS_B sky130_fd_sc_hd__clkinv_8
-xdamp amp_pre VSS VSS VDD VDD AMP sky130_fd_sc_hd__clkbuf_8
-xdampb amp_pre VSS VSS VDD VDD AMP_B sky130_fd_sc_hd__clkinv_8
+* Complements one stage behind
+xhold_b hold_pre_b VSS VSS VDD VDD hold_pre sky130_fd_sc_hd__inv_1
+xest_b est_pre_b VSS VSS VDD VDD est_pre sky130_fd_sc_hd__inv_1
+xnls_b nls_pre VSS VSS VDD VDD nls_pre_b sky130_fd_sc_hd__inv_1
+xamp_b amp_pre VSS VSS VDD VDD amp_pre_b sky130_fd_sc_hd__inv_1
+
+* MDAC switch drivers
+xdhold hold_pre_b HOLD VDD VSS phase_driver
+xdholdb hold_pre HOLD_B VDD VSS phase_driver
+xdest est_pre_b EST VDD VSS phase_driver
+xdestb est_pre EST_B VDD VSS phase_driver
+xdls ls_late_b LS VDD VSS phase_driver
+xdlsb ls_late LS_B VDD VSS phase_driver
+xdnls nls_pre_b NLS VDD VSS phase_driver
+xdnlsb nls_pre NLS_B VDD VSS phase_driver
+xdamp amp_pre_b AMP VDD VSS phase_driver
+xdampb amp_pre AMP_B VDD VSS phase_driver
 
 * Trim levels
-xt4 TRIM_I4 VSS VSS VDD VDD TRIM4 sky130_fd_sc_hd__buf_2
-xt3 TRIM_I3 VSS VSS VDD VDD TRIM3 sky130_fd_sc_hd__buf_2
-xt2 TRIM_I2 VSS VSS VDD VDD TRIM2 sky130_fd_sc_hd__buf_2
-xt1 TRIM_I1 VSS VSS VDD VDD TRIM1 sky130_fd_sc_hd__buf_2
-xt0 TRIM_I0 VSS VSS VDD VDD TRIM0 sky130_fd_sc_hd__buf_2
-xtb4 TRIM_I4 VSS VSS VDD VDD TRIM4_B sky130_fd_sc_hd__inv_2
-xtb3 TRIM_I3 VSS VSS VDD VDD TRIM3_B sky130_fd_sc_hd__inv_2
-xtb2 TRIM_I2 VSS VSS VDD VDD TRIM2_B sky130_fd_sc_hd__inv_2
-xtb1 TRIM_I1 VSS VSS VDD VDD TRIM1_B sky130_fd_sc_hd__inv_2
-xtb0 TRIM_I0 VSS VSS VDD VDD TRIM0_B sky130_fd_sc_hd__inv_2
+xtb4 TRIM_I4 VSS VSS VDD VDD TRIM4_B sky130_fd_sc_hd__inv_1
+xtb3 TRIM_I3 VSS VSS VDD VDD TRIM3_B sky130_fd_sc_hd__inv_1
+xtb2 TRIM_I2 VSS VSS VDD VDD TRIM2_B sky130_fd_sc_hd__inv_1
+xtb1 TRIM_I1 VSS VSS VDD VDD TRIM1_B sky130_fd_sc_hd__inv_1
+xtb0 TRIM_I0 VSS VSS VDD VDD TRIM0_B sky130_fd_sc_hd__inv_1
+xt4 TRIM4_B VSS VSS VDD VDD TRIM4 sky130_fd_sc_hd__inv_1
+xt3 TRIM3_B VSS VSS VDD VDD TRIM3 sky130_fd_sc_hd__inv_1
+xt2 TRIM2_B VSS VSS VDD VDD TRIM2 sky130_fd_sc_hd__inv_1
+xt1 TRIM1_B VSS VSS VDD VDD TRIM1 sky130_fd_sc_hd__inv_1
+xt0 TRIM0_B VSS VSS VDD VDD TRIM0 sky130_fd_sc_hd__inv_1
 
 .ends phase_gen

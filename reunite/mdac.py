@@ -123,6 +123,8 @@ def deck(conversions, header, cells, title, comparator=False):
         for index in range(count):
             start = START + index * PERIOD + TRACK + 5e-9
             strobe += [(start, 1), (start + STROBE, 0)]
+        # Tighten the tolerance, since a trip point rests on a millivolt difference in the preamplifier
+        lines.append(".options reltol=1e-4")
         lines += [f"Vcen c_en_s 0 {_pwl(strobe)}", "XBcen c_en_s vss vss vdd vdd c_en sky130_fd_sc_hd__buf_2",
                   "XCCMP topn topp c_en cout coutn crdy vdd vss comparator"]
     lines.append(".end")

@@ -4,8 +4,8 @@ import sys
 
 from . import mdac, spice
 
-SEARCH = 0.03
-STEPS = 12
+SEARCH = 0.02
+STEPS = 8
 ASIDE = 0.2e-3
 
 

@@ -12,6 +12,7 @@ KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|timestep too small|simulation\(s\) aborted|"
                    r"unable to open|no such command|too (few|many) parameters|could not find", re.I | re.M)
 FAILED_MEASURE = re.compile(r"^\s*\.?meas\w*\s+\w+\s+(\S+).*failed!|^\s*error: measure\s+(\S+)", re.I | re.M)
+PROMPT = re.compile(r"^ngspice \d+ -> ")
 VALUE = re.compile(r"^[ \t]*([A-Za-z_]\w*)[ \t]*=[ \t]*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:[ \t].*)?$", re.M)
 
 
@@ -144,7 +145,8 @@ class Session:
             self.log.write(text)
             if text.strip() == self.MARK:
                 break
-            printed.append(text)
+            if not PROMPT.match(text):
+                printed.append(text)
         output = "".join(printed)
         errors = [match.group(0).strip() for match in ERROR.finditer(output)]
         failed = [match[1] or match[2] for match in FAILED_MEASURE.finditer(output)]

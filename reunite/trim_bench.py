@@ -35,10 +35,14 @@ def main():
     print(f"trim bench at {setup.corner}, sample {setup.seed or 'nominal'}", flush=True)
     with mdac.Stage(setup, conversions(), "trim") as stage:
         measure = gain_meter(stage)
-        known = {code: measure(code) for code in (0, 31)}
-        for code, error in known.items():
-            print(f"trim code {code:2d}: gain {mdac.GAIN * (1 + error):.4f}", flush=True)
-        reach = trim.span(mdac.GAIN * (1 + known[0]), mdac.GAIN * (1 + known[31]))
+
+        # Take the reach at the corners; a mismatch sample only serves the search
+        known, reach = {}, None
+        if not setup.seed:
+            known = {code: measure(code) for code in (0, 31)}
+            for code, error in known.items():
+                print(f"trim code {code:2d}: gain {mdac.GAIN * (1 + error):.4f}", flush=True)
+            reach = trim.span(mdac.GAIN * (1 + known[0]), mdac.GAIN * (1 + known[31]))
 
         def cached(code):
             if code not in known:
@@ -50,7 +54,8 @@ def main():
     step = max(abs(seen[code] - seen[other]) for other in neighbours) if neighbours else float("nan")
     print(f"trim_code = {code}")
     print(f"gain_mid = {mdac.GAIN * (1 + seen[16]):.6g}")
-    print(f"span_pct = {100 * reach:.4f}")
+    if reach is not None:
+        print(f"span_pct = {100 * reach:.4f}")
     print(f"step_pct = {100 * step:.4f}")
     print(f"gain_error_pct = {100 * abs(error):.4f}")
 

@@ -2,10 +2,16 @@
 
 // vlnggen sorts ports by width, so everything crosses as one input vector and
 // one output vector. Element 0 of each d_cosim port list is the vector's MSB.
+// Both vectors cross inverted, because ctrl buffers each bridge with a single
+// inverter.
 module ctrl_cosim (
-  input  logic [5:0]  in_bits,
-  output logic [39:0] out_bits
+  input  logic [5:0]  in_bits_b,
+  output logic [39:0] out_bits_b
 );
+
+  logic [5:0] in_bits;
+
+  assign in_bits = ~in_bits_b;
 
   logic       c_smp, c_top, c_en, f_smp, f_top, f_en;
   logic       m_hold, m_est, m_ls, drdy;
@@ -37,8 +43,8 @@ module ctrl_cosim (
   );
 
   // Same order as the ctrl subcircuit's outputs
-  assign out_bits = {c_smp, c_top, c_en, c_up, c_dn,
-                     f_smp, f_top, f_en, f_up, f_dn,
-                     m_hold, m_est, m_ls, dout, drdy};
+  assign out_bits_b = ~{c_smp, c_top, c_en, c_up, c_dn,
+                        f_smp, f_top, f_en, f_up, f_dn,
+                        m_hold, m_est, m_ls, dout, drdy};
 
 endmodule

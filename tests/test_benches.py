@@ -110,3 +110,31 @@ def test_mean_power_known_answer_and_sign():
     assert power.mean_power(table, 0, 50e-9, 1.8) == pytest.approx(1.8 * 1e-3, rel=5e-3)
     with pytest.raises(ValueError):
         power.mean_power(table, 100e-9, 0, 1.8)
+
+
+DIVIDER = "* divider\nV1 a 0 dc 1\nR1 a b 3k\nR2 b 0 1k\n.end\n"
+
+
+def test_session_alters_and_reads_a_known_divider(tmp_path):
+    with spice.Session(DIVIDER, tmp_path, "divider") as session:
+        session.command("op")
+        first = spice.values(session.command("let vb = v(b)\nprint vb"))["vb"]
+        session.command("alter v1 dc=2")
+        session.command("op")
+        second = spice.values(session.command("let vb = v(b)\nprint vb"))["vb"]
+    assert first == pytest.approx(0.25)
+    assert second == pytest.approx(0.5)
+
+
+def test_session_raises_on_a_missing_vector_or_failed_measure(tmp_path):
+    with spice.Session(DIVIDER, tmp_path, "divider") as session:
+        session.command("op")
+        with pytest.raises(spice.SimulationError):
+            session.command("print v(nowhere)")
+        with pytest.raises(spice.SimulationError):
+            session.command("meas op x find v(b)")
+
+
+def test_run_raises_on_a_broken_deck(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        spice.run("* broken\nR1 a 0 1k\nXU a missing_cell\n.op\n.end\n", tmp_path, "broken")

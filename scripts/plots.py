@@ -1,0 +1,71 @@
+#!/usr/bin/env python3
+"""Datasheet plots from a sign-off run"""
+
+import pathlib
+import re
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+
+
+def points(log, pattern):
+    found = [(float(a), float(b)) for a, b in re.findall(pattern, log.read_text())]
+    if not found:
+        sys.exit(f"plots: no points in {log}")
+    return np.array(found)
+
+
+def staircase(run, corner):
+    log = run / "spec" / "staircase" / corner / "command.log"
+    data = points(log, r"input ([-+][\d.]+) V: code (\d+)")
+    levels, codes = data[:, 0], data[:, 1]
+    gain, offset = np.polyfit(levels, codes, 1)
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4.5), sharex=True)
+    top.plot(levels, codes, "o-")
+    top.set_ylabel("DOUT")
+    top.set_title(f"Staircase, schematic, {corner}")
+    bottom.stem(levels, codes - (offset + gain * levels))
+    bottom.axhline(1.5, color="r", lw=0.8)
+    bottom.axhline(-1.5, color="r", lw=0.8)
+    bottom.set_ylabel("code error (LSB)")
+    bottom.set_xlabel("differential input (V)")
+    figure.tight_layout()
+    return figure
+
+
+def residue(run, corners):
+    figure, axis = plt.subplots(figsize=(5, 3.5))
+    for corner in corners:
+        log = run / "spec" / "residue" / corner / "command.log"
+        data = points(log, r"input\s+([-+][\d.]+) mV: residue ([-+][\d.]+) V")
+        levels, outputs = data[:, 0] * 1e-3, data[:, 1]
+        gain, offset = np.polyfit(levels, outputs, 1)
+        axis.plot(levels * 1e3, 100 * (outputs - offset - gain * levels), "o-", label=corner)
+    axis.axhline(0.1, color="r", lw=0.8)
+    axis.axhline(-0.1, color="r", lw=0.8)
+    axis.set_xlabel("input (mV)")
+    axis.set_ylabel("line error (% of fine FS)")
+    axis.set_title("MDAC residue at the end of amplify, schematic")
+    axis.legend()
+    figure.tight_layout()
+    return figure
+
+
+def main():
+    if len(sys.argv) != 2:
+        sys.exit("usage: plots.py RUN_FOLDER (a signoff output folder, such as build/signoff/reunite)")
+    run = pathlib.Path(sys.argv[1])
+    print(f"plots from {run}")
+    staircase(run, "tt").savefig(ROOT / "doc" / "staircase.png", dpi=90)
+    residue(run, ["tt", "ss_cold", "ff_hot"]).savefig(ROOT / "doc" / "residue.png", dpi=90)
+    print("wrote doc/staircase.png and doc/residue.png")
+
+
+if __name__ == "__main__":
+    main()

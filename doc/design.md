@@ -1,0 +1,58 @@
+# reunite-sar design
+
+## Signal path
+
+The input is sampled on the bottom plates of the coarse CDAC, 16-8-4-2-1-1 coarse units a side, each coarse unit four MIM units u of 2 x 2 um (Cs = 128 u, about 1.18 pF a side). The coarse SAR resolves five bits by switching the caps of weight 16 to 1 to VREFP or VREFN, the two sides in opposite directions, so the top-plate common mode stays at VCM. The dummy unit stays on VCM, which shifts the residue by half a coarse LSB into the middle of the fine range.
+
+The top plates are also the summing nodes of the MDAC. Cf = 8 u runs from each summing node to its own side's output, so the closed-loop gain is Cs/Cf = 16 whatever the parasitic capacitance on the summing node. With coarse code C (0 to 31) the differential output is
+
+    VOUT = 16 (VIN - (C - 15.5) x 31.25 mV)
+
+and an ideal residue uses fine codes 16 to 47. The fine SAR samples VOUT on its own bottom plates (32-16-8-4-2 u switched, two 1 u on VCM) and resolves six bits. The logic adds the two codes with one bit of overlap:
+
+    D = 32 C + F - 16, clipped to 0..1023
+
+where C is the coarse code of the conversion whose residue gave F.
+
+## Correlated level shifting
+
+The OTA is a plain telescopic cascode with a DC gain near 60 dB. In the estimate phase it drives the output and the CLS capacitor (65 u a side) is charged between the output and VCM. In the level-shift phase the CLS capacitor is put in series between the OTA output and the output node, so the OTA output returns to near VCM and its finite-gain error is taken a second time. The static error falls roughly as the square of the loop gain, as the reference on a compact pipeline-SAR ADC with CLS explains in its section on correlated level shifting.
+
+## Gain trim
+
+The trim network hangs on node T, which joins each summing node through Ca = 4 u. Trim caps of 1-2-4-8-16 u go from T to the output when their bit is set and to VCM when it is clear, so the gain falls as the trim code rises. About 17 shunt units go to the opposite side's output, which makes the trim bipolar, and the rest of the shunt brings T to about 250 u, so that one trim unit moves the gain by about 0.2%. Every capacitor that sets the gain or the trim step is the same drawn unit u, so that the ratios hold when the MIM edge term moves between cap corners.
+
+The tester finds the code once at 27 C. It applies two DC levels 25 mV apart inside one coarse code (code 16), reads the change of the output, and takes its sign against the ideal gain of 16. Five decisions set the bits from the MSB down, then the neighbouring code is measured and the nearer of the two is kept. The gain is taken from a known input change rather than from the step across a coarse transition, because such a step carries the mismatch of up to 31 CDAC units and would be trimmed into the gain.
+
+## Conversion timing
+
+A conversion takes ten CLK cycles of 25 ns, counted 0 to 9 by the logic from CLK. Bit cycling inside each window is asynchronous: the comparator enable is EN = window and not RDY, each decision is taken at the rising edge of RDY, and the comparator's own delay after EN rises gives the DAC its settling time.
+
+| Cycles | Coarse stage | MDAC | Fine stage |
+|---|---|---|---|
+| 0 | tracks from the falling CLK edge in cycle 0 | HOLD: OTA output, outputs, CLS caps and node T on VCM | samples at the rising edge of cycle 0, converts from mid-cycle 0 |
+| 1 | tracks | HOLD | converts |
+| 2 | top plate opens at the rising edge, bottom plates about 1.3 ns later; decisions from mid-cycle 2 | HOLD | converts |
+| 3 to 4 | converts, five decisions | HOLD | finishes by the end of cycle 4 |
+| 5 to 7 | holds its code, missing bits filled | EST, 75 ns | tracks VOUT |
+| 8 to 9 | holds | LS, 50 ns | tracks VOUT |
+
+The coarse stage starts tracking half a cycle after the fine sample, because releasing the coarse bits on the same edge as the fine sample moved the MDAC input at the sampling instant. The decision windows open half a cycle late so that the first decision never comes before the bottom plates have left the input. `phase_gen` keeps each phase edge from overlapping the next one by about 1 ns: at cycle 0, F_TOP falls, then F_SMP, then LS and AMP, then HOLD and NLS rise.
+
+If a SAR's decisions are not all in when its window closes, the logic fills the missing bits with their mid value (first missing bit 1, the rest 0). The coarse caps are switched to that filled code, so the residue matches the code used in D, and the fine range absorbs the error of a late last coarse bit.
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VDD, VSS | supply | 1.71 to 1.89 V | single supply for analog and logic |
+| VINP, VINN | analog in | 0.9 V common mode, 0.65 to 1.15 V each | input, 1 V differential full scale |
+| VREFP, VREFN | analog in | 1.15 V, 0.65 V | references, decoupled on the macro by 20.6 pF each |
+| VCM | analog in | 0.9 V | common mode, decoupled by 20.6 pF |
+| CLK | in | 40 MHz | conversion clock, ten cycles a conversion |
+| RST_N | in | active low | asynchronous reset of the control logic |
+| TRIM[4:0] | in | static | interstage gain trim code |
+| DOUT[9:0] | out | offset binary | output code, 0 at -0.5 V, 1023 at +0.5 V |
+| DRDY | out | one CLK period | high while DOUT holds a new word |
+
+RST_N must see a falling edge: the registers reset on it, and in the d_cosim model a level held low from time zero is not seen, so every converter bench pulses RST_N low after the operating point.
