@@ -34,8 +34,8 @@ XRP VDD PRS VSS sky130_fd_pr__res_high_po w=1 l=106 $ 35 kOhm at 10 uA
 XPC IBPC IBPC PRS VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ p cascode density at 10 uA
 
 * switched-capacitor CMFB: the caps hold VCM minus the load bias from HOLD and join the outputs in AMP
-XCMP CMC CTP sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 2x the controlled-load gate capacitance
-XCMN CMC CTN sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCMP CMC CTP sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about 2x the controlled-load gate capacitance
+XCMN CMC CTN sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XSCR CMC IBP HOLD HOLD_B VDD VSS mdac_tg wn=0.42 wp=0.42 $ minimum, charges only the CMFB gate node
 XSCVP CTP VCM HOLD HOLD_B VDD VSS mdac_tg wn=0.42 wp=0.84 $ minimum, 100 fF settles in 100 ns
 XSCVN CTN VCM HOLD HOLD_B VDD VSS mdac_tg wn=0.42 wp=0.84
@@ -45,22 +45,22 @@ XSCON CTN OAN AMP AMP_B VDD VSS mdac_tg wn=1 wp=2
 * output resets
 XSOAP OAP VCM HOLD HOLD_B VDD VSS mdac_tg wn=2 wp=4 $ sinks up to half the tail current while the SAR moves the inputs
 XSOAN OAN VCM HOLD HOLD_B VDD VSS mdac_tg wn=2 wp=4
-XSOUP OUTP VCM HOLD HOLD_B VDD VSS mdac_tg wn=2 wp=4 $ resets 1.5 pF within the 125 ns hold
-XSOUN OUTN VCM HOLD HOLD_B VDD VSS mdac_tg wn=2 wp=4
+XSOUP OUTP VCM HOLD HOLD_B VDD VSS mdac_tg wn=6 wp=12 $ resets 1.5 pF within the 125 ns hold
+XSOUN OUTN VCM HOLD HOLD_B VDD VSS mdac_tg wn=6 wp=12
 
 * estimate: amplifier drives the output, level-shift caps from output to VCM
 XSEP OAP OUTP EST EST_B VDD VSS mdac_tg wn=4 wp=8 $ about 250 ohm, 0.4 ns with the 1.45 pF load
 XSEN OAN OUTN EST EST_B VDD VSS mdac_tg wn=4 wp=8
-XSVP LSP VCM NLS NLS_B VDD VSS mdac_tg wn=2 wp=4 $ holds the level-shift bottom plates through the estimate
-XSVN LSN VCM NLS NLS_B VDD VSS mdac_tg wn=2 wp=4
+XSVP LSP VCM NLS NLS_B VDD VSS mdac_tg wn=6 wp=12 $ holds the level-shift bottom plates through the estimate
+XSVN LSN VCM NLS NLS_B VDD VSS mdac_tg wn=6 wp=12
 
 * level shift: level-shift caps in series with the amplifier output
 XSLP LSP OAP LS LS_B VDD VSS mdac_tg wn=4 wp=8 $ same as the estimate switch, it sits in the loop
 XSLN LSN OAN LS LS_B VDD VSS mdac_tg wn=4 wp=8
 
 * trim node reset; minimum size because its junction sits on T
-XSTP TP VCM HOLD HOLD_B VDD VSS mdac_tg wn=0.42 wp=0.42
-XSTN TN VCM HOLD HOLD_B VDD VSS mdac_tg wn=0.42 wp=0.42
+XSTP TP VCM HOLD HOLD_B VDD VSS mdac_tg wn=1 wp=2
+XSTN TN VCM HOLD HOLD_B VDD VSS mdac_tg wn=1 wp=2
 
 * trim bits: on to the level-shifted output, off to VCM
 * The bits switch statically. The HOLD reset of the output keeps their plates at VCM outside AMP.

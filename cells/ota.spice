@@ -4,7 +4,7 @@
 .subckt ota INP INN OUTP OUTN CMC VBN VBNC VBP VBPC VDD VSS
 
 * tail
-XM0 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=78 l=0.5 nf=13 ad=12.2 as=12.2 pd=46.1 ps=46.1 $ 13 fingers of the 6 um bias diode, 260 uA
+XM0 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=84 l=0.5 nf=14 ad=12.6 as=12.6 pd=48.2 ps=48.2 $ 13 fingers of the 6 um bias diode, 260 uA
 
 * input pair
 XM1 DN INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 nf=8 ad=13 as=13 pd=47.6 ps=47.6 $ lvt for tail headroom at ss_cold; 40 um2 for 1.2 mV sigma

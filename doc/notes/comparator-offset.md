@@ -10,7 +10,7 @@ A 40 mV step placed in series with one gate at a time showed how much of each de
 
 ## Fix
 
-The latch pfets went to 1 um wide, the hold nfets to 6 x 0.5 um and the input pair to 20 x 1 um (tail 2.5 um). The pfet pair is then referred through about 18 and adds about 0.7 mV. The comparator bench at tt with 30 samples gave a sigma of 1.9 mV and a mean of -0.28 mV.
+The latch pfets went to 1 um wide, the hold nfets to 6 x 0.5 um and the input pair to 20 x 1 um (tail 2.5 um). The pfet pair is then referred through about 18 and adds about 0.7 mV. The comparator bench at tt with 30 samples gave a sigma of 2.08 mV and a mean of -0.37 mV, so mean plus and minus 3 sigma lies from -6.6 to 5.9 mV. That meets the locked row but is 5% over the 2.0 mV budget (rms of mean and sigma 2.11 mV).
 
 ## Runs
 
