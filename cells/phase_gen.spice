@@ -1,9 +1,11 @@
 * phase_gen: non-overlap and switch drivers
 
 * Phase line driver, about 0.3 pF of TG gates and wire on each line
+* Keep the kit cells' finger widths and scale with m, because the ss models
+* reject the short-channel nfet bin from 3 um to 5 um.
 .subckt phase_driver A Y VDD VSS
-XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=4
-XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=6
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=12
 .ends phase_driver
 
 .subckt phase_gen C_SMP_I C_TOP_I F_SMP_I F_TOP_I M_HOLD_I M_EST_I M_LS_I
@@ -12,38 +14,42 @@ XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4
 + TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TRIM4_B TRIM3_B TRIM2_B TRIM1_B TRIM0_B VDD VSS
 
 * Each delay is one minimum inverter slowed by a MIM cap and squared up by a
-* second inverter. An edge that must wait is made by a NAND or NOR with a
-* delayed copy of its own input, and an edge that breaks passes undelayed.
+* second inverter. Its pull-up edge is the slower one and sets every edge at
+* cycle 0, so those edges scale together across corners. An edge that must
+* wait is made by a NAND or NOR with a delayed copy of its own input, and an
+* edge that breaks passes undelayed. Delays below are at tt and about 1.8 times
+* longer at ss_cold.
 
 * Top plates, undelayed
 xctop C_TOP_I VSS VSS VDD VDD C_TOP sky130_fd_sc_hd__buf_1
 xftop F_TOP_I VSS VSS VDD VDD F_TOP sky130_fd_sc_hd__buf_1
 
-* Coarse sampling, falls about 1.4 ns after its top plate and rises later,
-* once the coarse switch lines have cleared
+* Coarse sampling, 1.8 ns behind the falling top plate and 1 ns behind the
+* rising one
 xcs1 C_SMP_I VSS VSS VDD VDD cs_slow sky130_fd_sc_hd__inv_1
-xccs cs_slow VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xccs cs_slow VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcs2 cs_slow VSS VSS VDD VDD C_SMP sky130_fd_sc_hd__inv_1
 
-* Fine sampling, both edges about 1.4 ns late
+* Fine sampling, same delays
 xfs1 F_SMP_I VSS VSS VDD VDD fs_slow sky130_fd_sc_hd__inv_1
-xcfs fs_slow VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcfs fs_slow VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xfs2 fs_slow VSS VSS VDD VDD F_SMP sky130_fd_sc_hd__inv_1
 
-* Level shift, both edges about 2.5 ns late, and NLS rising 1 ns after that
+* Level shift, 3 ns late at cycle 0 and 2 ns late at cycle 8, and NLS rising
+* 1.5 ns after it falls
 xls1 M_LS_I VSS VSS VDD VDD ls_slow sky130_fd_sc_hd__inv_1
-xcls ls_slow VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcls ls_slow VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xls2 ls_slow VSS VSS VDD VDD ls_late sky130_fd_sc_hd__inv_1
 xls3 ls_late VSS VSS VDD VDD ls_late_b sky130_fd_sc_hd__inv_1
 xln1 ls_late VSS VSS VDD VDD ln_slow sky130_fd_sc_hd__inv_1
-xcln ln_slow VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xcln ln_slow VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xln2 ln_slow VSS VSS VDD VDD ln_late sky130_fd_sc_hd__inv_1
 xnls M_LS_I ln_late VSS VSS VDD VDD nls_pre sky130_fd_sc_hd__nor2_1
 
 * Hold waits for the end of level shift through the NLS edge
 xhold M_HOLD_I nls_pre VSS VSS VDD VDD hold_pre_b sky130_fd_sc_hd__nand2_1
 
-* Estimate rises 1 ns after hold falls
+* Estimate rises 1.2 ns after hold falls
 xes1 M_EST_I VSS VSS VDD VDD es_slow sky130_fd_sc_hd__inv_1
 xces es_slow VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xes2 es_slow VSS VSS VDD VDD es_late sky130_fd_sc_hd__inv_1
@@ -52,11 +58,11 @@ xest M_EST_I es_late VSS VSS VDD VDD est_pre_b sky130_fd_sc_hd__nand2_1
 * Build amplify from the delayed hold and the delayed level shift, never from
 * EST and LS, which leave a gap at cycle 8.
 xhd1 M_HOLD_I VSS VSS VDD VDD hd_slow sky130_fd_sc_hd__inv_1
-xchd hd_slow VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xchd hd_slow VSS sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 xhd2 hd_slow VSS VSS VDD VDD hd_late sky130_fd_sc_hd__inv_1
 xamp hd_late ls_late_b VSS VSS VDD VDD amp_pre sky130_fd_sc_hd__nand2_1
 
-* Complements one stage behind
+* Predrivers of the complements
 xhold_b hold_pre_b VSS VSS VDD VDD hold_pre sky130_fd_sc_hd__inv_1
 xest_b est_pre_b VSS VSS VDD VDD est_pre sky130_fd_sc_hd__inv_1
 xnls_b nls_pre VSS VSS VDD VDD nls_pre_b sky130_fd_sc_hd__inv_1

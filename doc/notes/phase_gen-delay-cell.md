@@ -12,6 +12,8 @@ The ss section of the kit's model library gives negative parameters for the mode
 
 The chains use `sky130_fd_sc_hd__clkdlybuf4s50_1`, whose long-channel devices fall in other bins. It gives a step of 0.35 ns at tt, 0.47 ns at ss_cold and 0.28 ns at ff_hot, against 0.39 ns for the rejected cell at tt, and the chains were lengthened to keep about 1 ns between the phase edges.
 
+The chains were later replaced by single delay stages, each a `sky130_fd_sc_hd__inv_1` loading a MIM cap and squared up by a second `inv_1`, because the 26 delay cells made up most of the block's transistors and slowed every converter run. The stage spreads more across corners than the delay cell (about 1.8 times the tt delay at ss_cold), and its pull-up edge is slower than its pull-down edge. The edges that set the order at cycle 0 all come from pull-up edges, so they scale together across corners.
+
 ## Run
 
-A plain ngspice run of `phase_gen` alone, driven by one conversion's logic levels with 0.3 pF on each MDAC phase line and 20 fF on each sampling line, at tt, ss_cold and ff_hot. Every edge order held at all three corners. TOP to SMP at cycle 2 was 1.30 ns at tt, 1.74 ns at ss_cold and 1.08 ns at ff_hot.
+A plain ngspice run of `phase_gen` alone, driven by one conversion's logic levels with 0.3 pF on each MDAC phase line and 20 fF on each sampling line, at tt, ss_cold and ff_hot. Every edge order held at all three corners. TOP to SMP at cycle 2 was 1.30 ns at tt, 1.74 ns at ss_cold and 1.08 ns at ff_hot. With the MIM-loaded stages the same run (`build/h4/pg/run.sh`) gave 1.75 ns at tt, 3.22 ns at ss_cold and 1.33 ns at ff_hot.
