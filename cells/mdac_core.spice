@@ -25,7 +25,7 @@ XBPR IBP IBPC PBD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=1
 
 * n cascode bias, replica of the input pair source plus 0.2 V
 XNA IBNC IBNC NRS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ cascode density at 10 uA
-XRN NRS NSB VSS sky130_fd_pr__res_high_po w=1 l=60 $ 20 kOhm, drain margin of the input pair
+XRN NRS NSB VSS sky130_fd_pr__res_high_po w=1 l=45 $ 15 kOhm, input-pair drain margin; the rest widens the n-cascode swing at ff_hot
 XNB VDD VCM NSB VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ input-pair density at 10 uA, gate at the input CM
 XNS NSB IBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ one tail finger, 20 uA
 
@@ -34,7 +34,7 @@ XRP VDD PRS VSS sky130_fd_pr__res_high_po w=1 l=106 $ 35 kOhm at 10 uA
 XPC IBPC IBPC PRS VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ p cascode density at 10 uA
 
 * switched-capacitor CMFB: the caps hold VCM minus the load bias from HOLD and join the outputs in AMP
-XCMP CMC CTP sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about 2x the controlled-load gate capacitance
+XCMP CMC CTP sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about the controlled-load gate capacitance, small because it loads the OTA output
 XCMN CMC CTN sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XSCR CMC IBP HOLD HOLD_B VDD VSS mdac_tg wn=0.42 wp=0.42 $ minimum, charges only the CMFB gate node
 XSCVP CTP VCM HOLD HOLD_B VDD VSS mdac_tg wn=0.42 wp=0.84 $ minimum, 100 fF settles in 100 ns
@@ -45,21 +45,21 @@ XSCON CTN OAN AMP AMP_B VDD VSS mdac_tg wn=1 wp=2
 * output resets
 XSOAP OAP VCM HOLD HOLD_B VDD VSS mdac_tg wn=2 wp=4 $ sinks up to half the tail current while the SAR moves the inputs
 XSOAN OAN VCM HOLD HOLD_B VDD VSS mdac_tg wn=2 wp=4
-XSOUP OUTP VCM HOLD HOLD_B VDD VSS mdac_tg wn=6 wp=12 $ resets 1.5 pF within the 125 ns hold
+XSOUP OUTP VCM HOLD HOLD_B VDD VSS mdac_tg wn=6 wp=12 $ clears the last residue to 50 uV before the coarse top plates open at ss_cold
 XSOUN OUTN VCM HOLD HOLD_B VDD VSS mdac_tg wn=6 wp=12
 
 * estimate: amplifier drives the output, level-shift caps from output to VCM
 XSEP OAP OUTP EST EST_B VDD VSS mdac_tg wn=4 wp=8 $ about 250 ohm, 0.4 ns with the 1.45 pF load
 XSEN OAN OUTN EST EST_B VDD VSS mdac_tg wn=4 wp=8
-XSVP LSP VCM NLS NLS_B VDD VSS mdac_tg wn=6 wp=12 $ holds the level-shift bottom plates through the estimate
+XSVP LSP VCM NLS NLS_B VDD VSS mdac_tg wn=6 wp=12 $ in series with the output reset while the level-shift caps discharge
 XSVN LSN VCM NLS NLS_B VDD VSS mdac_tg wn=6 wp=12
 
 * level shift: level-shift caps in series with the amplifier output
 XSLP LSP OAP LS LS_B VDD VSS mdac_tg wn=4 wp=8 $ same as the estimate switch, it sits in the loop
 XSLN LSN OAN LS LS_B VDD VSS mdac_tg wn=4 wp=8
 
-* trim node reset; minimum size because its junction sits on T
-XSTP TP VCM HOLD HOLD_B VDD VSS mdac_tg wn=1 wp=2
+* trim node reset
+XSTP TP VCM HOLD HOLD_B VDD VSS mdac_tg wn=1 wp=2 $ settles T within the hold; its 3 fF junction keeps T's non-MIM part under 1%
 XSTN TN VCM HOLD HOLD_B VDD VSS mdac_tg wn=1 wp=2
 
 * trim bits: on to the level-shifted output, off to VCM
@@ -103,8 +103,8 @@ CBT2N TB2N VSS 4.8f
 CBT3N TB3N VSS 9.6f
 CBT4N TB4N VSS 19.2f
 CBVCM VCM VSS 504f
-CBCMP CTP VSS 12f
-CBCMN CTN VSS 12f
+CBCMP CTP VSS 6f
+CBCMN CTN VSS 6f
 
 * wiring
 CWTOPP TOPP VSS 30f

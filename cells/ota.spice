@@ -4,11 +4,11 @@
 .subckt ota INP INN OUTP OUTN CMC VBN VBNC VBP VBPC VDD VSS
 
 * tail
-XM0 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=84 l=0.5 nf=14 ad=12.6 as=12.6 pd=48.2 ps=48.2 $ 13 fingers of the 6 um bias diode, 260 uA
+XM0 TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=84 l=0.5 nf=14 ad=13.1 as=13.1 pd=49.6 ps=49.6 $ 14 fingers of the 6 um bias diode, 280 uA
 
 * input pair
-XM1 DN INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 nf=8 ad=13 as=13 pd=47.6 ps=47.6 $ lvt for tail headroom at ss_cold; 40 um2 for 1.2 mV sigma
-XM2 DP INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 nf=8 ad=13 as=13 pd=47.6 ps=47.6 $ gm about 2.2 mS in moderate inversion
+XM1 DN INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=112 l=0.35 nf=8 ad=18.2 as=18.2 pd=66.6 ps=66.6 $ lvt for tail headroom at ss_cold; 40 um2 for 1.4 mV sigma
+XM2 DP INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=112 l=0.35 nf=8 ad=18.2 as=18.2 pd=66.6 ps=66.6 $ wide for gm at ss_cold, long enough for the gain at ff_hot
 
 * n cascodes
 XM3 OUTN VBNC DN VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 nf=3 ad=5.8 as=5.8 pd=21.2 ps=21.2 $ low Vgs keeps VBNC within the bias compliance
