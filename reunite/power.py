@@ -46,8 +46,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, ValueError) as error:
-        print(f"power bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_entry(main, "power")

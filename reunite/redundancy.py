@@ -1,24 +1,23 @@
 """Redundancy bench: residue at the coarse comparator's own trip point"""
 
-import sys
-
 from . import mdac, spice
 
-SEARCH = 0.02
-STEPS = 8
+SEARCH = 0.012
+STEPS = 7
 ASIDE = 0.2e-3
 
 
 def trip_point(decide, low=-SEARCH, high=SEARCH, steps=STEPS):
-    """Input at which decide(vin) turns from 0 to 1, by bisection."""
-    if decide(low) != 0 or decide(high) != 1:
-        raise ValueError(f"the decision does not turn from 0 to 1 between {low * 1e3:+.1f} and {high * 1e3:+.1f} mV")
+    """Input at which decide(vin) turns from 0 to 1, by bisection inside low..high."""
+    start = (low, high)
     for _ in range(steps):
         middle = (low + high) / 2
         if decide(middle):
             high = middle
         else:
             low = middle
+    if low == start[0] or high == start[1]:
+        raise ValueError(f"the decision does not turn from 0 to 1 between {start[0] * 1e3:+.1f} and {start[1] * 1e3:+.1f} mV")
     return (low + high) / 2
 
 
@@ -27,6 +26,7 @@ def main():
     print(f"redundancy bench at {setup.corner}, sample {setup.seed or 'nominal'}", flush=True)
 
     # Trip point of the first coarse decision, which the ideal puts at 0 V
+    # The residues need only the usual tolerance, so it is relaxed after the search.
     with mdac.Stage(setup, [(None, None), (None, 15), (None, 16)], "redundancy", comparator=True) as stage:
         def decide(vin):
             stage.set_input(vin)
@@ -37,6 +37,7 @@ def main():
         trip = trip_point(decide)
 
         # Residue just below the trip point with code 15, just above it with code 16
+        stage.session.command("option reltol=1e-3")
         stage.set_input(trip - ASIDE)
         below = stage.residues(16, count=2)[1]
         stage.set_input(trip + ASIDE)
@@ -47,8 +48,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, ValueError) as error:
-        print(f"redundancy bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_entry(main, "redundancy")

@@ -1,7 +1,5 @@
 """Residue bench: MDAC output across one coarse code and its redundancy"""
 
-import sys
-
 import numpy as np
 
 from . import linearity, mdac, spice
@@ -35,8 +33,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, ValueError) as error:
-        print(f"residue bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_entry(main, "residue")

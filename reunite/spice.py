@@ -4,6 +4,7 @@ import os
 import pathlib
 import re
 import subprocess
+import sys
 
 import numpy as np
 
@@ -167,3 +168,12 @@ class Session:
 
     def __exit__(self, *_):
         self.close()
+
+
+def bench_entry(main, name):
+    """Run a command bench's main, and exit non-zero with the reason when a simulation or a measurement fails."""
+    try:
+        main()
+    except (SimulationError, ValueError) as error:
+        print(f"{name} bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

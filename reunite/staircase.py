@@ -1,7 +1,5 @@
 """Staircase bench: trim at 27 C, then the whole converter on ten DC levels"""
 
-import sys
-
 import numpy as np
 
 from . import converter, linearity, mdac, spice, trim_bench
@@ -29,8 +27,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, ValueError) as error:
-        print(f"staircase bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_entry(main, "staircase")

@@ -1,7 +1,5 @@
 """Trim bench: reach of the gain trim and the tester's search"""
 
-import sys
-
 from . import mdac, spice, trim
 
 SWING = 0.0125
@@ -61,8 +59,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, ValueError) as error:
-        print(f"trim bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_entry(main, "trim")

@@ -54,15 +54,16 @@ def test_residue_refuses_a_falling_or_missing_output():
         residue.line_error_pct(levels, [math.nan] * len(levels))
 
 
-@pytest.mark.parametrize("trip", [-0.0123, 0.0, 0.0071])
+@pytest.mark.parametrize("trip", [-0.0093, 0.0, 0.0071])
 def test_trip_point_bisection(trip):
     found = redundancy.trip_point(lambda vin: int(vin > trip))
     assert found == pytest.approx(trip, abs=2 * redundancy.SEARCH / 2 ** redundancy.STEPS)
 
 
-def test_trip_point_refuses_a_swapped_decision():
+@pytest.mark.parametrize("decide", [lambda vin: int(vin < 0.001), lambda vin: int(vin > 0.0125), lambda vin: int(vin > -0.0125)])
+def test_trip_point_refuses_a_swapped_or_distant_decision(decide):
     with pytest.raises(ValueError):
-        redundancy.trip_point(lambda vin: int(vin < 0.001))
+        redundancy.trip_point(decide)
 
 
 def table_for(codes, vdd=1.8, drdy=True):

@@ -23,7 +23,38 @@ digital weight. The macro runs from 1.71 to 1.89 V over -40 to 85 C.
 
 ## Results
 
-RESULTS_TABLE
+Every figure comes from the schematic: no block is drawn yet, and the real-number model is not built
+yet. Each row names its locked or project row in `signoff/`. The figures are from the sign-off run `RUN_NAME`,
+the whole `signoff run signoff/reunite.toml` on a clean clone at the three corners (tt: 1.8 V, 27 C;
+ss_cold: ss, 1.71 V, -40 C; ff_hot: ff, 1.89 V, 85 C), with fixed-seed mismatch samples at tt.
+
+| Row | Figure | Limit | tt | ss_cold | ff_hot | Mismatch at tt |
+|---|---|---|---|---|---|---|
+| staircase_typical | code error after trim (LSB) | 1.5 max | 0.40 | | | |
+| staircase_corners | code error, trim code from 27 C (LSB) | 3 max | 0.40 | 0.68 | 0.40 | |
+| residue_linearity | residue line error (% fine FS) | 0.1 max | 0.022 | 0.080 | 0.088 | |
+| trim_range | trim reach (%) | 3 min | 3.05 | 3.21 | 3.0008 | |
+| trim_gain_error | gain error after the search (%) | 0.15 max | | | | 0.101 worst of 20 |
+| comparator_offset | coarse comparator offset (mV) | +-10 | | | | -6.60 to +5.86 (mean +- 3 sigma, 30) |
+| power | supply power with logic (mW) | 2.4 max | 0.82 | | | |
+| ota_phase_margin | differential loop phase margin (deg) | 60 min | 93.4 | 95.9 | 93.9 | |
+| cmfb_phase_margin | common-mode loop phase margin (deg) | 45 min | 90.0 | 99.2 | 88.2 | |
+| bias_startup | bias settling after a 10 us ramp (us) | 5 max | 0.39 | 0.50 | 0.40 | |
+| bias_startup_slow (project) | bias settling on a 10 ms ramp (us) | 1000 max | 423 | 546 | 423 | |
+| redundancy_peak (project) | MDAC output at the shifted coarse trip point (V) | 0.5 max | | | | REDUNDANCY worst of 20 |
+| comparator_decision (project) | strobe to ready at 1 mV (ns) | 3 max | 1.00 | 1.24 | 0.85 | |
+| comparator_ready_reset (project) | ready during reset (share of vdd) | 0.1 max | 6e-5 | 7e-5 | 7e-5 | |
+| sndr_model, sndr_model_stretch | model SNDR (dB) | 56 min, 59 stretch | not built | | | |
+| model_agreement | model against transistors (LSB) | 1 max | not built | | | |
+| logic_bench, logic_reset | logic bench and reset test | 0 max | not built | | | |
+| flow_routing, flow_setup_slack, flow_hold_slack | stock flow on the logic | 0 max, 0 min | not built | | | |
+
+The power splits into 0.74 mW for the analog blocks, taken from the supply current of the transient over two
+conversions, and 0.08 mW for the logic, an OpenSTA estimate on the synthesised netlist at a stated switching
+activity. The verdict of that run is SIGNOFF OPEN: every row that fails is a part not built yet, and
+`signoff/pending` lists each one.
+
+CI_TIMES
 
 ## Running it
 
