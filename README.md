@@ -24,7 +24,7 @@ digital weight. The macro runs from 1.71 to 1.89 V over -40 to 85 C.
 ## Results
 
 Every figure comes from the schematic: no block is drawn yet, and the real-number model is not built
-yet. Each row names its locked or project row in `signoff/`. The figures are from the sign-off run `RUN_NAME`,
+yet. Each row names its locked or project row in `signoff/`. The figures are from the sign-off run of commit e01a373 (CI on a clean clone, 2026-12-19),
 the whole `signoff run signoff/reunite.toml` on a clean clone at the three corners (tt: 1.8 V, 27 C;
 ss_cold: ss, 1.71 V, -40 C; ff_hot: ff, 1.89 V, 85 C), with fixed-seed mismatch samples at tt.
 
@@ -41,7 +41,7 @@ ss_cold: ss, 1.71 V, -40 C; ff_hot: ff, 1.89 V, 85 C), with fixed-seed mismatch 
 | cmfb_phase_margin | common-mode loop phase margin (deg) | 45 min | 90.0 | 99.2 | 88.2 | |
 | bias_startup | bias settling after a 10 us ramp (us) | 5 max | 0.39 | 0.50 | 0.40 | |
 | bias_startup_slow (project) | bias settling on a 10 ms ramp (us) | 1000 max | 423 | 546 | 423 | |
-| redundancy_peak (project) | MDAC output at the shifted coarse trip point (V) | 0.5 max | | | | REDUNDANCY worst of 20 |
+| redundancy_peak (project) | MDAC output at the shifted coarse trip point (V) | 0.5 max | | | | 0.314 worst of 20 |
 | comparator_decision (project) | strobe to ready at 1 mV (ns) | 3 max | 1.00 | 1.24 | 0.85 | |
 | comparator_ready_reset (project) | ready during reset (share of vdd) | 0.1 max | 6e-5 | 7e-5 | 7e-5 | |
 | sndr_model, sndr_model_stretch | model SNDR (dB) | 56 min, 59 stretch | not built | | | |
@@ -54,7 +54,10 @@ conversions, and 0.08 mW for the logic, an OpenSTA estimate on the synthesised n
 activity. The verdict of that run is SIGNOFF OPEN: every row that fails is a part not built yet, and
 `signoff/pending` lists each one.
 
-CI_TIMES
+That CI run (`.ci/run` with an empty HOME, build, 45 tests and the whole sign-off) took 19 min 13 s of wall
+time and 140 core minutes of CPU (user and system time of every process) on this 8-core machine. The staircase
+bench takes about 14 core minutes a corner, the redundancy bench about 1.8 a sample and the trim bench about 1.4
+a run. A machine with 2 cores would need a little over an hour of wall time.
 
 ## Running it
 

@@ -17,7 +17,7 @@ Every figure below comes from the schematic (no block is drawn yet), with the ki
 | Trim reach (Gmax - Gmin) / (Gmax + Gmin) | | 3.05 / 3.21 / 3.0008% | 3% minimum | schematic, trim bench |
 | Trim step | near the chosen code | about 0.2% | | schematic, trim bench |
 | MDAC residue line error | end of a 125 ns amplify phase | 0.022 / 0.080 / 0.088% of fine full scale | 0.1% | schematic, residue bench |
-| MDAC output at the coarse trip point | 20 mismatch samples at tt | REDUNDANCY V worst | 0.5 V | schematic, redundancy bench |
+| MDAC output at the coarse trip point | 20 mismatch samples at tt | 0.314 V worst | 0.5 V | schematic, redundancy bench |
 | Coarse comparator offset | 30 mismatch samples at tt | -6.60 to +5.86 mV (mean +- 3 sigma) | +-10 mV | schematic, comparator bench |
 | Coarse comparator decision | 1 mV overdrive, strobe to ready | 1.00 / 1.24 / 0.85 ns | 3 ns | schematic, comparator bench |
 | MDAC differential phase margin | estimate and level-shift phases, worse of the two | 93.4 / 95.9 / 93.9 deg | 60 deg | schematic, stability bench |
@@ -27,7 +27,7 @@ Every figure below comes from the schematic (no block is drawn yet), with the ki
 | Supply power | tt, 4 MS/s, logic included, bench sources excluded | 0.82 mW (0.74 analog, 0.08 logic) | 2.4 mW | schematic, power bench; the logic part is an OpenSTA estimate |
 | SNDR near Nyquist | model, worst corner | not available, the model is not built | 56 dB (59 dB stretch) | |
 
-Three values in one cell are tt / ss_cold / ff_hot. All come from the sign-off run RUN_NAME.
+Three values in one cell are tt / ss_cold / ff_hot. All come from the sign-off run of commit e01a373 (CI on a clean clone, 2026-12-19).
 
 ## Operating conditions
 
