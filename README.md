@@ -73,6 +73,9 @@ Run the tests:
 
     make test
 
+`python3 scripts/plots.py build/signoff/reunite` redraws the datasheet plots from a sign-off run, and needs
+matplotlib, which CI does not install because it does not draw them.
+
 `make signoff` runs the whole sign-off (`signoff run signoff/reunite.toml`), which is what CI runs after the
 tests. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item is on the list of open items, `signoff/pending`, which CI prints.

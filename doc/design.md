@@ -56,3 +56,15 @@ If a SAR's decisions are not all in when its window closes, the logic fills the 
 | DRDY | out | one CLK period | high while DOUT holds a new word |
 
 RST_N must see a falling edge: the registers reset on it, and in the d_cosim model a level held low from time zero is not seen, so every converter bench pulses RST_N low after the operating point.
+
+## Margins and departures from the budgets
+
+Every row is met on the schematic, but some margins are thin and some block budgets of the plan are not kept. The figures are from the sign-off run named in the README.
+
+| Item | Figure | Budget or limit | Note |
+|---|---|---|---|
+| Trim reach at ff_hot | 3.0008% | 3% | the loop gain is lowest at ff_hot, and extraction will move it |
+| Residue line error at ff_hot and ss_cold | 0.088%, 0.080% | 0.1% | set by the loop gain at ff_hot and by the loop speed at ss_cold |
+| MDAC loop time constant | about 21 to 24 ns | 15 ns | the output load is about 1.85 pF, not 1.45 pF, with the trim network and CMFB |
+| OTA tail current at ff_hot | 402 uA | 280 uA | the constant-gm bias follows the resistor corner; the power row is held at tt only |
+| Coarse comparator offset sigma | 2.08 mV (mean -0.37 mV) | 2.0 mV | the locked row, mean plus or minus 3 sigma within 10 mV, is met at -6.6 to +5.9 mV |
