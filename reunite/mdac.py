@@ -65,11 +65,12 @@ def _phase_levels(count):
     return steps
 
 
-def deck(conversions, header, cells, title, comparator=False):
+def deck(conversions, header, cells, title, comparator=False, code_set=CODE_SET):
     """The chain with sources that amplify each (vin, coarse code) in turn. Trim sources start at code 0.
 
     A vin of None leaves the input on DC sources (VIP, VIN) for the caller to alter; a code of None
-    leaves every cap on VCM. With the comparator, EN is strobed 5 ns after each sampling instant.
+    leaves every cap on VCM. With the comparator, EN is strobed 5 ns after each sampling instant, so a
+    first decision on the bare sample needs the code set after the strobe (code_set).
     """
     count = len(conversions)
     lines = [f"* {title}", header, cells]
@@ -101,8 +102,8 @@ def deck(conversions, header, cells, title, comparator=False):
         for index, (_, code) in enumerate(conversions):
             start = START + index * PERIOD
             level = None if code is None else coarse_bits(code)[4 - bit]
-            up += [(start, 0), (start + CODE_SET, 0 if level is None else level)]
-            down += [(start, 0), (start + CODE_SET, 0 if level is None else 1 - level)]
+            up += [(start, 0), (start + code_set, 0 if level is None else level)]
+            down += [(start, 0), (start + code_set, 0 if level is None else 1 - level)]
         lines += [f"Vup{bit} up{bit}_s 0 {_pwl(up)}", f"XBup{bit} up{bit}_s vss vss vdd vdd up{bit} sky130_fd_sc_hd__buf_2",
                   f"Vdn{bit} dn{bit}_s 0 {_pwl(down)}", f"XBdn{bit} dn{bit}_s vss vss vdd vdd dn{bit} sky130_fd_sc_hd__buf_2"]
     lines += [f"Vtrim{bit} trim{bit} 0 0" for bit in range(5)]
@@ -134,11 +135,11 @@ def deck(conversions, header, cells, title, comparator=False):
 class Stage:
     """An ngspice session on the chain; each run amplifies the deck's conversions at one trim code."""
 
-    def __init__(self, setup, conversions, name, temp=None, vdd=None, comparator=False):
+    def __init__(self, setup, conversions, name, temp=None, vdd=None, comparator=False, code_set=CODE_SET):
         self.conversions = conversions
         self.vdd = setup.vdd if vdd is None else vdd
         header = setup.header_text(temp, vdd)
-        text = deck(conversions, header, setup.cells_text("sky130_fd_sc_hd__buf_2"), name, comparator)
+        text = deck(conversions, header, setup.cells_text("sky130_fd_sc_hd__buf_2"), name, comparator, code_set)
         self.session = spice.Session(text, setup.folder, name)
 
     def set_input(self, vin):

@@ -27,7 +27,9 @@ def main():
 
     # Trip point of the first coarse decision, which the ideal puts at 0 V
     # The residues need only the usual tolerance, so it is relaxed after the search.
-    with mdac.Stage(setup, [(None, None), (None, 15), (None, 16)], "redundancy", comparator=True) as stage:
+    # The code is set after the first strobe, so conversion 0 decides on the bare sample, then amplifies
+    settle = mdac.TRACK + 5e-9 + mdac.STROBE + 5e-9
+    with mdac.Stage(setup, [(None, 15), (None, 16)], "redundancy", comparator=True, code_set=settle) as stage:
         def decide(vin):
             stage.set_input(vin)
             decision = stage.decision(0)
@@ -39,9 +41,9 @@ def main():
         # Residue just below the trip point with code 15, just above it with code 16
         stage.session.command("option reltol=1e-3")
         stage.set_input(trip - ASIDE)
-        below = stage.residues(16, count=2)[1]
+        below = stage.residues(16, count=1)[0]
         stage.set_input(trip + ASIDE)
-        above = stage.residues(16, count=3)[2]
+        above = stage.residues(16, count=2)[1]
     print(f"residues {below:+.4f} V (code 15) and {above:+.4f} V (code 16)", flush=True)
     print(f"trip_mv = {trip * 1e3:.4f}")
     print(f"residue_peak_v = {max(abs(below), abs(above)):.4f}")
