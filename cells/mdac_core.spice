@@ -49,7 +49,7 @@ XSOUP OUTP VCM HOLD HOLD_B VDD VSS mdac_tg wn=6 wp=12 $ clears the last residue 
 XSOUN OUTN VCM HOLD HOLD_B VDD VSS mdac_tg wn=6 wp=12
 
 * estimate: amplifier drives the output, level-shift caps from output to VCM
-XSEP OAP OUTP EST EST_B VDD VSS mdac_tg wn=4 wp=8 $ about 250 ohm, 0.4 ns with the 1.45 pF load
+XSEP OAP OUTP EST EST_B VDD VSS mdac_tg wn=4 wp=8 $ about 250 ohm, 0.5 ns with the 1.85 pF load, far inside the loop
 XSEN OAN OUTN EST EST_B VDD VSS mdac_tg wn=4 wp=8
 XSVP LSP VCM NLS NLS_B VDD VSS mdac_tg wn=6 wp=12 $ in series with the output reset while the level-shift caps discharge
 XSVN LSN VCM NLS NLS_B VDD VSS mdac_tg wn=6 wp=12

@@ -142,6 +142,10 @@ class Stage:
         text = deck(conversions, header, setup.cells_text("sky130_fd_sc_hd__buf_2"), name, comparator, code_set)
         self.session = spice.Session(text, setup.folder, name)
 
+    def set_tolerance(self, reltol):
+        """Relative tolerance of the runs that follow."""
+        self.session.command(f"option reltol={reltol:g}")
+
     def set_input(self, vin):
         """Differential DC input, for a deck built with vin None."""
         self.session.command(f"alter vip dc={0.9 + vin / 2:.9g}")

@@ -26,7 +26,6 @@ def main():
     print(f"redundancy bench at {setup.corner}, sample {setup.seed or 'nominal'}", flush=True)
 
     # Trip point of the first coarse decision, which the ideal puts at 0 V
-    # The residues need only the usual tolerance, so it is relaxed after the search.
     # The code is set after the first strobe, so conversion 0 decides on the bare sample, then amplifies
     settle = mdac.TRACK + 5e-9 + mdac.STROBE + 5e-9
     with mdac.Stage(setup, [(None, 15), (None, 16)], "redundancy", comparator=True, code_set=settle) as stage:
@@ -39,7 +38,8 @@ def main():
         trip = trip_point(decide)
 
         # Residue just below the trip point with code 15, just above it with code 16
-        stage.session.command("option reltol=1e-3")
+        # The residues need only the usual tolerance, so it is relaxed after the search.
+        stage.set_tolerance(1e-3)
         stage.set_input(trip - ASIDE)
         below = stage.residues(16, count=1)[0]
         stage.set_input(trip + ASIDE)

@@ -33,14 +33,15 @@ def gain_error(output_low, output_high, input_low, input_high, gain):
     return (output_high - output_low) / (input_high - input_low) / gain - 1
 
 
-def search(measure, log=print):
+def search(measure, log=print, known=None):
     """Trim code whose gain error is nearest zero.
 
     measure(code) gives the signed gain error at that code, and the gain
     falls as the code rises. Five decisions on its sign, then the
-    neighbouring code, keeping the nearer. Each code is measured once.
+    neighbouring code, keeping the nearer. Each code is measured once, and
+    codes already in known are not measured again.
     """
-    known = {}
+    known = dict(known or {})
 
     def error_at(code):
         if code not in known:

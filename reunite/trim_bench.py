@@ -42,12 +42,7 @@ def main():
                 print(f"trim code {code:2d}: gain {mdac.GAIN * (1 + error):.4f}", flush=True)
             reach = trim.span(mdac.GAIN * (1 + known[0]), mdac.GAIN * (1 + known[31]))
 
-        def cached(code):
-            if code not in known:
-                known[code] = measure(code)
-            return known[code]
-
-        code, error, seen = trim.search(cached, log=lambda line: print(line, flush=True))
+        code, error, seen = trim.search(measure, log=lambda line: print(line, flush=True), known=known)
     neighbours = [other for other in (code - 1, code + 1) if other in seen]
     step = max(abs(seen[code] - seen[other]) for other in neighbours) if neighbours else float("nan")
     print(f"trim_code = {code}")

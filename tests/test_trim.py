@@ -69,3 +69,16 @@ def test_span_known_answer_and_order():
     assert span(16.4, 15.6) == pytest.approx(0.025)
     with pytest.raises(ValueError):
         span(15.6, 16.4)
+
+
+def test_search_does_not_measure_known_codes_again():
+    calls = []
+
+    def measure(code):
+        calls.append(code)
+        return 0.002 * (7.75 - code)
+
+    code, _, seen = search(measure, log=lambda _: None, known={0: 0.0155, 31: -0.04650})
+    assert code == 8
+    assert 0 not in calls and 31 not in calls
+    assert seen[0] == 0.0155

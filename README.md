@@ -54,9 +54,9 @@ conversions, and 0.08 mW for the logic, an OpenSTA estimate on the synthesised n
 activity. The verdict of that run is SIGNOFF OPEN: every row that fails is a part not built yet, and
 `signoff/pending` lists each one.
 
-That CI run (`.ci/run` with an empty HOME, build, 45 tests and the whole sign-off) took 21 min 36 s of wall
+That CI run (`.ci/run` with an empty HOME, build, 46 tests and the whole sign-off) took 21 min 36 s of wall
 time and 164 core minutes of CPU (user and system time of every process) on this 8-core machine. Three
-clean-clone runs of the same benches took 140, 172 and 164 core minutes, because the speed of this machine
+clean-clone runs of the same circuits took 140, 172 and 164 core minutes, because the speed of this machine
 varied between them, so the plan's budget of 150 core minutes is met only in the fastest run. The staircase
 bench takes 14 to 17 core minutes a corner, the redundancy bench about 2.2 a sample and the trim bench about
 1.8 a run. A machine with 2 cores would need about 80 minutes of wall time, within CI's 120.
