@@ -24,7 +24,7 @@ digital weight. The macro runs from 1.71 to 1.89 V over -40 to 85 C.
 ## Results
 
 Every figure comes from the schematic: no block is drawn yet, and the real-number model is not built
-yet. Each row names its locked or project row in `signoff/`. The figures are from the sign-off run of commit d0fa306 (CI on a clean clone, 2026-12-20),
+yet. Each row names its locked or project row in `signoff/`. The figures are from the sign-off run of commit 930e960 (CI on a clean clone, 2026-12-20),
 the whole `signoff run signoff/reunite.toml` on a clean clone at the three corners (tt: 1.8 V, 27 C;
 ss_cold: ss, 1.71 V, -40 C; ff_hot: ff, 1.89 V, 85 C), with fixed-seed mismatch samples at tt.
 
@@ -54,12 +54,13 @@ conversions, and 0.08 mW for the logic, an OpenSTA estimate on the synthesised n
 activity. The verdict of that run is SIGNOFF OPEN: every row that fails is a part not built yet, and
 `signoff/pending` lists each one.
 
-That CI run (`.ci/run` with an empty HOME, build, 46 tests and the whole sign-off) took 21 min 36 s of wall
-time and 164 core minutes of CPU (user and system time of every process) on this 8-core machine. Three
-clean-clone runs of the same circuits took 140, 172 and 164 core minutes, because the speed of this machine
-varied between them, so the plan's budget of 150 core minutes is met only in the fastest run. The staircase
-bench takes 14 to 17 core minutes a corner, the redundancy bench about 2.2 a sample and the trim bench about
-1.8 a run. A machine with 2 cores would need about 80 minutes of wall time, within CI's 120.
+That CI run (`.ci/run` with an empty HOME, build, 46 tests and the whole sign-off) took 23 min 2 s of wall
+time and 173 core minutes of CPU (user and system time of every process) on this 8-core machine. Four
+clean-clone runs of the same circuits gave the same figures and took 140, 172, 164 and 173 core minutes,
+because the speed of this machine varied between them, so the plan's budget of 150 core minutes is met only in
+the fastest run. The staircase bench takes 14 to 17 core minutes a corner, the redundancy bench about 2.2 a
+sample and the trim bench about 1.8 a run. A machine with 2 cores would need about 85 minutes of wall time,
+within CI's 120.
 
 ## Running it
 

@@ -27,7 +27,7 @@ Every figure below comes from the schematic (no block is drawn yet), with the ki
 | Supply power | tt, 4 MS/s, logic included, bench sources excluded | 0.82 mW (0.74 analog, 0.08 logic) | 2.4 mW | schematic, power bench; the logic part is an OpenSTA estimate |
 | SNDR near Nyquist | model, worst corner | not available, the model is not built | 56 dB (59 dB stretch) | |
 
-Three values in one cell are tt / ss_cold / ff_hot. All come from the sign-off run of commit d0fa306 (CI on a clean clone, 2026-12-20).
+Three values in one cell are tt / ss_cold / ff_hot. All come from the sign-off run of commit 930e960 (CI on a clean clone, 2026-12-20).
 
 ## Operating conditions
 
