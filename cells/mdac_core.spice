@@ -120,7 +120,7 @@ CWLSN LSN VSS 5f
 CWCMC CMC VSS 3f
 
 * unit capacitors, one 2 x 2 um MIM unit a line
-* The lines below are written by scripts/mdac_caps.py. Change the counts there and rerun it.
+* The lines below are written by scripts/mdac_caps.py from cells/mdac_units.tsv. Change the counts there and rerun it.
 * begin units (scripts/mdac_caps.py)
 * feedback, side P
 XUP0 TOPP OUTP sky130_fd_pr__cap_mim_m3_1 w=2 l=2

@@ -1,43 +1,41 @@
 #!/usr/bin/env python3
 """MDAC capacitor arrays, one MIM unit a line
 
-Rewrites the block between the two marker lines of cells/mdac_core.spice.
-Every gain- and trim-setting capacitor is the same 2 x 2 um unit so that
-ratios hold when the MIM edge term moves between cap corners.
+Rewrites the block between the two marker lines of cells/mdac_core.spice
+from the unit table cells/mdac_units.tsv, which the layout script reads too.
 """
 import pathlib
 import sys
 
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 UNIT = "sky130_fd_pr__cap_mim_m3_1 w=2 l=2"
 BEGIN = "* begin units (scripts/mdac_caps.py)"
 END = "* end units"
-
-# units per side
-FEEDBACK = 8
-ATTENUATION = 4
-TRIM_BITS = 5
-OPPOSITE = 17
-SHUNT_VCM = 210
-LEVEL_SHIFT = 65
+LABELS = {"trim0": "trim bit 0", "trim1": "trim bit 1", "trim2": "trim bit 2", "trim3": "trim bit 3",
+          "trim4": "trim bit 4", "opposite": "shunt to opposite output", "shunt": "shunt to VCM",
+          "level_shift": "level shift"}
 
 
-def groups(side, other):
-    """(label, count, top plate, bottom plate) for one side; top plate is the MIM's first terminal"""
-    yield "feedback", FEEDBACK, f"TOP{side}", f"OUT{side}"
-    yield "attenuation", ATTENUATION, f"T{side}", f"TOP{side}"
-    for bit in range(TRIM_BITS):
-        yield f"trim bit {bit}", 2 ** bit, f"T{side}", f"TB{bit}{side}"
-    yield "shunt to opposite output", OPPOSITE, f"T{side}", f"OUT{other}"
-    yield "shunt to VCM", SHUNT_VCM, f"T{side}", "VCM"
-    yield "level shift", LEVEL_SHIFT, f"OUT{side}", f"LS{side}"
+def table(path=ROOT / "cells" / "mdac_units.tsv"):
+    """(group, units, top, bottom) rows of the unit table, sides still as {s} and {o}"""
+    rows = []
+    for line in path.read_text().splitlines():
+        if not line.strip() or line.startswith("#"):
+            continue
+        group, count, top, bottom = line.split("\t")
+        rows.append((group, int(count), top, bottom))
+    if not rows:
+        raise SystemExit(f"{path}: no unit rows")
+    return rows
 
 
-def block():
+def block(rows):
     lines = [BEGIN]
     for side, other in (("P", "N"), ("N", "P")):
         index = 0
-        for label, count, top, bottom in groups(side, other):
-            lines.append(f"* {label}, side {side}")
+        for group, count, top, bottom in rows:
+            lines.append(f"* {LABELS.get(group, group)}, side {side}")
+            top, bottom = (name.format(s=side, o=other) for name in (top, bottom))
             for _ in range(count):
                 lines.append(f"XU{side}{index} {top} {bottom} {UNIT}")
                 index += 1
@@ -47,11 +45,11 @@ def block():
 
 
 def main():
-    path = pathlib.Path(__file__).resolve().parent.parent / "cells" / "mdac_core.spice"
+    path = ROOT / "cells" / "mdac_core.spice"
     text = path.read_text()
     head, rest = text.split(BEGIN, 1)
     _, tail = rest.split(END, 1)
-    path.write_text(head + block() + tail)
+    path.write_text(head + block(table()) + tail)
     print(f"rewrote {path.name}", file=sys.stderr)
 
 
