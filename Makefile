@@ -4,11 +4,11 @@ PYTHON ?= python3
 CORNER ?= tt
 BENCH ?= staircase
 
-.PHONY: all build cosim test bench signoff clean
+.PHONY: all build cosim layout test bench signoff clean
 
 all: build
 
-build: cosim
+build: cosim layout
 
 # Logic model for d_cosim
 NGSPICE_SCRIPTS ?= /usr/local/share/ngspice/scripts
@@ -33,6 +33,18 @@ $(COSIM_DIR)/ctrl_cosim.so: rtl/sar_ctrl.sv rtl/ctrl_cosim.sv
 	cp rtl/sar_ctrl.sv $(COSIM_DIR)/sar_ctrl.sv
 	cd $(COSIM_DIR) && ngspice vlnggen -- --top-module ctrl_cosim --x-initial-edge ctrl_cosim.v sar_ctrl.sv > vlnggen.log 2>&1
 	test -f $(COSIM_DIR)/ctrl_cosim.so
+
+# MDAC core drawing
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_DIR := build/layout
+
+layout: $(LAYOUT_DIR)/mdac_core.gds
+
+$(LAYOUT_DIR)/mdac_core.gds: layout/mdac_core.tcl cells/mdac_core.spice cells/ota.spice cells/mdac_units.tsv
+	mkdir -p $(LAYOUT_DIR)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/mdac_core.tcl < /dev/null > $(LAYOUT_DIR)/magic.log 2>&1 || (tail -20 $(LAYOUT_DIR)/magic.log; false)
+	grep '^wrote ' $(LAYOUT_DIR)/magic.log
+	test -s $@
 
 test: build
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,843 @@
+# MDAC core layout
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set out [file join $root build layout]
+file mkdir $out
+cd $out
+foreach stale [glob -nocomplain *.mag *.ext mdac_core.gds] {file delete $stale}
+
+# Grid and drawing helpers
+
+# Magic's internal unit here is 5 nm.
+proc i {value} {expr {int(round($value * 200.0))}}
+proc u {value} {expr {$value / 200.0}}
+
+proc rect {layer x0 y0 x1 y1} {
+    if {$x1 < $x0} {lassign [list $x0 $x1] x1 x0}
+    if {$y1 < $y0} {lassign [list $y0 $y1] y1 y0}
+    box values [i $x0] [i $y0] [i $x1] [i $y1]
+    paint $layer
+}
+
+proc tag {layer x0 y0 x1 y1 text {port 0}} {
+    box values [i $x0] [i $y0] [i $x1] [i $y1]
+    label $text c $layer
+    if {$port} {port make}
+}
+
+# Stack of vias from metal2 up to metal4 at one point
+proc stack24 {x y} {
+    rect via2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    rect via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+# SPICE reading
+
+proc spice_number {text} {
+    set scale {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    if {[regexp -nocase {^([-+0-9.eE]+)(meg|[tgkmunpf])?[a-z]*$} $text -> number suffix]} {
+        if {$suffix eq ""} {return [expr {double($number)}]}
+        return [expr {$number * [dict get $scale [string tolower $suffix]]}]
+    }
+    return {}
+}
+
+proc spice_eval {text params} {
+    set text [string trim $text "{}'\""]
+    set number [spice_number $text]
+    if {$number ne ""} {return $number}
+    foreach name [lsort -decreasing [dict keys $params]] {
+        regsub -all "\\m$name\\M" $text [dict get $params $name] text
+    }
+    return [expr $text]
+}
+
+# Logical lines of a deck and its includes; the unit block is drawn from the table instead.
+proc spice_lines {path} {
+    set lines {}
+    set skip 0
+    set handle [open $path]
+    foreach raw [split [read $handle] "\n"] {
+        if {[string match "* begin units*" $raw]} {set skip 1}
+        if {[string match "* end units*" $raw]} {set skip 0; continue}
+        if {$skip} continue
+        set raw [string trim [lindex [split $raw "\$"] 0]]
+        if {$raw eq "" || [string index $raw 0] eq "*"} continue
+        if {[string index $raw 0] eq "+"} {
+            lset lines end "[lindex $lines end] [string range $raw 1 end]"
+            continue
+        }
+        if {[regexp -nocase {^\.include\s+"?([^"\s]+)"?} $raw -> name]} {
+            lappend lines {*}[spice_lines [file join [file dirname $path] $name]]
+            continue
+        }
+        lappend lines $raw
+    }
+    close $handle
+    return $lines
+}
+
+proc read_subckts {path} {
+    set subckts [dict create]
+    set current {}
+    foreach line [spice_lines $path] {
+        set words [regexp -all -inline {\S+} $line]
+        set head [string tolower [lindex $words 0]]
+        if {$head eq ".subckt"} {
+            set current [string tolower [lindex $words 1]]
+            set ports {}
+            set defaults [dict create]
+            foreach word [lrange $words 2 end] {
+                if {[regexp {^([^=]+)=(.*)$} $word -> key value]} {
+                    dict set defaults [string tolower $key] $value
+                } else {
+                    lappend ports $word
+                }
+            }
+            dict set subckts $current [dict create ports $ports defaults $defaults body {}]
+        } elseif {$head eq ".ends"} {
+            set current {}
+        } elseif {$current ne ""} {
+            dict with subckts $current {lappend body $words}
+        }
+    }
+    return $subckts
+}
+
+# Flattened devices: name model nets w l nf parent
+proc flatten {subckts name prefix netmap params parent} {
+    set devices {}
+    foreach words [dict get $subckts $name body] {
+        set element [lindex $words 0]
+        set kind [string toupper [string index $element 0]]
+        if {$kind ne "X"} {
+            puts "skipped ideal element $prefix$element"
+            continue
+        }
+        set positional {}
+        set given [dict create]
+        foreach word $words {
+            if {[regexp {^([^=]+)=(.*)$} $word -> key value]} {
+                dict set given [string tolower $key] $value
+            } else {
+                lappend positional $word
+            }
+        }
+        set model [string tolower [lindex $positional end]]
+        set nets {}
+        foreach net [lrange $positional 1 end-1] {
+            if {[dict exists $netmap $net]} {
+                lappend nets [dict get $netmap $net]
+            } else {
+                lappend nets "$prefix$net"
+            }
+        }
+        if {[dict exists $subckts $model]} {
+            set inner [dict get $subckts $model defaults]
+            dict for {key value} $inner {dict set inner $key [spice_eval $value $inner]}
+            dict for {key value} $given {dict set inner $key [spice_eval $value $params]}
+            set map [dict create]
+            foreach port [dict get $subckts $model ports] net $nets {dict set map $port $net}
+            lappend devices {*}[flatten $subckts $model "$prefix$element/" $map $inner $model]
+        } else {
+            set device [dict create name "$prefix$element" model $model nets $nets parent $parent \
+                local $element nf 1]
+            foreach key {w l nf} {
+                if {[dict exists $given $key]} {dict set device $key [spice_eval [dict get $given $key] $params]}
+            }
+            lappend devices $device
+        }
+    }
+    return $devices
+}
+
+set subckts [read_subckts [file join $root cells mdac_core.spice]]
+set ports [dict get $subckts mdac_core ports]
+set portmap [dict create]
+foreach port $ports {dict set portmap $port $port}
+set devices [flatten $subckts mdac_core "" $portmap [dict create] mdac_core]
+puts "read [llength $devices] devices and [llength $ports] ports"
+
+# Unit table
+set groups {}
+set handle [open [file join $root cells mdac_units.tsv]]
+foreach line [split [read $handle] "\n"] {
+    if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
+    lassign [split $line "\t"] group count top bottom
+    lappend groups [list $group $count $top $bottom]
+}
+close $handle
+puts "read [llength $groups] unit groups"
+
+# Device cells
+
+set cellcache [dict create]
+
+# Box of a layer inside a probe window of the loaded cell, in um
+proc probe {layer x0 y0 x1 y1} {
+    select clear
+    box values [i $x0] [i $y0] [i $x1] [i $y1]
+    select area $layer
+    set found [select bbox]
+    select clear
+    set result {}
+    foreach value $found {lappend result [u $value]}
+    return $result
+}
+
+proc cell_bbox {} {
+    select top cell
+    set result {}
+    foreach value [box values] {lappend result [u $value]}
+    select clear
+    return $result
+}
+
+# One finger: drain strip on the left, source on the right, gate contact below
+proc mos_cell {model w l} {
+    global cellcache
+    set key "$model $w $l"
+    if {[dict exists $cellcache $key]} {return [dict get $cellcache $key]}
+    set name [magic::gencell_makecell sky130::sky130_fd_pr__$model w $w l $l nf 1 m 1 \
+        guard 0 topc 0 botc 1]
+    load $name
+    lassign [cell_bbox] x0 y0 x1 y1
+    lassign [probe m1 $x0 $y0 $x1 $y1] mx0 my0 mx1 my1
+    set strip [probe m1 $mx0 $my0 [expr {$mx0 + 0.08}] $my1]
+    set gate [probe m1 $mx0 $my0 $mx1 [expr {[lindex $strip 1] - 0.01}]]
+    set cell [dict create name $name bbox [list $x0 $y0 $x1 $y1] \
+        drain [list [expr {$mx0 + 0.115}] [lindex $strip 1] [lindex $strip 3]] \
+        source [list [expr {$mx1 - 0.115}] [lindex $strip 1] [lindex $strip 3]] \
+        gate $gate]
+    dict set cellcache $key $cell
+    return $cell
+}
+
+proc res_cell {model w l} {
+    global cellcache
+    set key "$model $w $l"
+    if {[dict exists $cellcache $key]} {return [dict get $cellcache $key]}
+    set name [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 w $w wmin $w wmax $w \
+        l $l nx 1 guard 0]
+    load $name
+    lassign [cell_bbox] x0 y0 x1 y1
+    set heads [list [probe xpc $x0 [expr {$y1 - 3.0}] $x1 $y1] [probe xpc $x0 $y0 $x1 [expr {$y0 + 3.0}]]]
+    set cell [dict create name $name bbox [list $x0 $y0 $x1 $y1] heads $heads]
+    dict set cellcache $key $cell
+    return $cell
+}
+
+proc mim_cell {w l} {
+    global cellcache
+    set key "mim $w $l"
+    if {[dict exists $cellcache $key]} {return [dict get $cellcache $key]}
+    set name [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $w l $l nx 1 ny 1]
+    load $name
+    lassign [cell_bbox] x0 y0 x1 y1
+    set cap [probe mimcap $x0 $y0 $x1 $y1]
+    set plate [probe m3 $x0 $y0 $x1 $y1]
+    set top [probe m4 $x0 $y0 [lindex $cap 2] $y1]
+    set bottom [probe m4 [expr {[lindex $cap 2] + 0.1}] $y0 $x1 $y1]
+    set cell [dict create name $name bbox [list $x0 $y0 $x1 $y1] cap $cap plate $plate top $top bottom $bottom]
+    dict set cellcache $key $cell
+    return $cell
+}
+
+# Tiles
+# A tile is one placed cell and its pins; a pin is a net, a point and the side its stub leaves by.
+
+set tiles {}
+
+proc mos_tile {device finger_w {net_override {}}} {
+    set nets [dict get $device nets]
+    if {$net_override ne ""} {set nets $net_override}
+    lassign $nets drain gate source body
+    set cell [mos_cell [dict get $device model] $finger_w [dict get $device l]]
+    return [dict create kind mos cell $cell device [dict get $device name] \
+        drain $drain gate $gate source $source body $body]
+}
+
+proc fingers {device} {
+    set nf [dict get $device nf]
+    set w [expr {[dict get $device w] / $nf}]
+    if {[dict get $device parent] ne "ota" && $w > 6.0} {
+        set nf [expr {int(ceil([dict get $device w] / 6.0))}]
+        set w [expr {[dict get $device w] / $nf}]
+    }
+    set w [expr {round($w * 200.0) / 200.0}]
+    set result {}
+    for {set k 0} {$k < $nf} {incr k} {lappend result [mos_tile $device $w]}
+    return $result
+}
+
+proc polarity {model} {
+    if {[string match "nfet*" $model]} {return n}
+    if {[string match "pfet*" $model]} {return p}
+    return {}
+}
+
+# Rail dummy finger like those of a matched row
+proc dummy_tile {device} {
+    set rail [expr {[polarity [dict get $device model]] eq "n" ? "VSS" : "VDD"}]
+    set w [expr {round([dict get $device w] / [dict get $device nf] * 200.0) / 200.0}]
+    set tile [mos_tile $device $w [list $rail $rail $rail $rail]]
+    dict set tile device dummy
+    return $tile
+}
+
+# Two devices interdigitated ABBA, with a dummy finger at each end
+proc matched_row {first second} {
+    set a [fingers $first]
+    set b [fingers $second]
+    set row [list [dummy_tile $first]]
+    set k 0
+    while {[llength $a] || [llength $b]} {
+        set order [expr {$k % 2 ? {b a} : {a b}}]
+        foreach side $order {
+            if {[llength [set $side]]} {
+                lappend row [lindex [set $side] 0]
+                set $side [lrange [set $side] 1 end]
+            }
+        }
+        incr k
+    }
+    lappend row [dummy_tile $first]
+    return $row
+}
+
+# Sort the flattened devices
+
+set role [dict create]
+set others {n {} p {}}
+set resistors {}
+set mims {}
+foreach device $devices {
+    set model [string map {sky130_fd_pr__ ""} [dict get $device model]]
+    dict set device model $model
+    if {[dict get $device parent] eq "ota"} {
+        dict set role [dict get $device local] $device
+        continue
+    }
+    set kind [polarity $model]
+    if {$kind ne ""} {
+        dict lappend others $kind $device
+    } elseif {[string match "res_high_po*" $model]} {
+        lappend resistors $device
+    } elseif {[string match "cap_mim_m3_1" $model]} {
+        lappend mims $device
+    } else {
+        error "no drawing for [dict get $device name] ($model)"
+    }
+}
+foreach device $devices {
+    set kind [polarity [string map {sky130_fd_pr__ ""} [dict get $device model]]]
+    set body [lindex [dict get $device nets] 3]
+    if {($kind eq "n" && $body ne "VSS") || ($kind eq "p" && $body ne "VDD")} {
+        error "[dict get $device name]: body on $body, but wells are tied to the rails"
+    }
+}
+
+# Rows of tiles: polarity and tile list
+set rows {}
+
+# OTA pairs, each interdigitated in its own row
+foreach {first second} {XM1 XM2 XM3 XM4 XM5 XM6 XM7 XM8 XM9 XM10} {
+    set a [dict get $role $first]
+    lappend rows [list [polarity [dict get $a model]] [matched_row $a [dict get $role $second]]]
+}
+set tail [dict get $role XM0]
+lappend rows [list n [concat [list [dummy_tile $tail]] [fingers $tail] [list [dummy_tile $tail]]]]
+foreach key [dict keys $role] {
+    if {$key ni {XM0 XM1 XM2 XM3 XM4 XM5 XM6 XM7 XM8 XM9 XM10}} {
+        dict lappend others [polarity [dict get $role $key model]] [dict get $role $key]
+    }
+}
+
+# Switches and bias, grouped by model and width
+set row_limit 90.0
+foreach kind {n p} {
+    set bymodel [dict create]
+    foreach device [dict get $others $kind] {
+        foreach tile [fingers $device] {dict lappend bymodel [dict get $device model] $tile}
+    }
+    dict for {model list} $bymodel {
+        set list [lsort -command {apply {{a b} {
+            set wa [expr {[lindex [dict get $a cell bbox] 3] - [lindex [dict get $a cell bbox] 1]}]
+            set wb [expr {[lindex [dict get $b cell bbox] 3] - [lindex [dict get $b cell bbox] 1]}]
+            expr {$wa < $wb ? -1 : $wa > $wb ? 1 : 0}
+        }}} $list]
+        set current {}
+        set length 0.0
+        foreach tile $list {
+            lassign [dict get $tile cell bbox] x0 y0 x1 y1
+            if {$length + $x1 - $x0 > $row_limit && [llength $current]} {
+                lappend rows [list $kind $current]
+                set current {}
+                set length 0.0
+            }
+            lappend current $tile
+            set length [expr {$length + $x1 - $x0 + 0.5}]
+        }
+        if {[llength $current]} {lappend rows [list $kind $current]}
+    }
+}
+
+# Resistors as straight segments of at most 20 um in series, joined through the channels
+set current {}
+foreach device $resistors {
+    set l [dict get $device l]
+    set segments [expr {max(1, int(ceil($l / 20.0)))}]
+    set cell [res_cell [dict get $device model] [dict get $device w] [expr {$l / $segments}]]
+    lassign [dict get $device nets] a b
+    set nets [list $a]
+    for {set k 1} {$k < $segments} {incr k} {lappend nets "[dict get $device name]/$k"}
+    lappend nets $b
+    for {set k 0} {$k < $segments} {incr k} {
+        set ends [lrange $nets $k [expr {$k + 1}]]
+        if {$k % 2} {set ends [lreverse $ends]}
+        lappend current [dict create kind res cell $cell device [dict get $device name] a [lindex $ends 0] b [lindex $ends 1]]
+    }
+}
+if {[llength $current]} {lappend rows [list r $current]}
+
+set current {}
+foreach device $mims {
+    set cell [mim_cell [dict get $device w] [dict get $device l]]
+    lassign [dict get $device nets] top bottom
+    lappend current [dict create kind mim cell $cell device [dict get $device name] top $top bottom $bottom]
+}
+if {[llength $current]} {lappend rows [list m $current]}
+
+# Unit capacitor
+set unit [mim_cell 2 2]
+
+# Start the top cell
+load mdac_core
+select top cell
+puts "[llength $rows] device rows"
+
+# Row placement in local coordinates
+
+set tile_gap {mos 0.4 res 1.0 mim 1.5}
+set ring_margin 0.7
+set ring_width 0.5
+set track_pitch 0.8
+set mim_rise 1.9
+
+# Pins of a placed tile: net, x, y where its metal2 stub starts, and up or down
+proc tile_pins {tile ox oy} {
+    set cell [dict get $tile cell]
+    set pins {}
+    switch [dict get $tile kind] {
+        mos {
+            foreach terminal {drain source} {
+                lassign [dict get $cell $terminal] x y0 y1
+                lappend pins [list [dict get $tile $terminal] [expr {$ox + $x}] [expr {$oy + $y0}] up]
+            }
+            lassign [dict get $cell gate] x0 y0 x1 y1
+            lappend pins [list [dict get $tile gate] [expr {$ox + ($x0 + $x1) / 2.0}] [expr {$oy + $y0 + 0.12}] down]
+        }
+        res {
+            lassign [dict get $cell bbox] bx0 by0 bx1 by1
+            lassign [dict get $cell heads] high low
+            foreach head [list $high $low] net [list [dict get $tile a] [dict get $tile b]] side {up down} {
+                lassign $head x0 y0 x1 y1
+                set y [expr {$oy + ($y0 + $y1) / 2.0 + ($side eq "up" ? -0.3 : 0.3)}]
+                lappend pins [list $net [expr {$ox + ($x0 + $x1) / 2.0}] $y $side]
+            }
+        }
+        mim {
+            lassign [dict get $cell top] x0 y0 x1 y1
+            lassign [dict get $cell plate] px0 py0 px1 py1
+            lappend pins [list [dict get $tile top] [expr {$ox + ($x0 + $x1) / 2.0}] [expr {$oy + $py1 + 1.2}] up]
+            lassign [dict get $cell bottom] x0 y0 x1 y1
+            lappend pins [list [dict get $tile bottom] [expr {$ox + ($x0 + $x1) / 2.0}] [expr {$oy + $y0 + 0.7}] down]
+        }
+    }
+    return $pins
+}
+
+proc tile_extent {tile} {
+    global mim_rise
+    lassign [dict get $tile cell bbox] x0 y0 x1 y1
+    if {[dict get $tile kind] eq "mim"} {set y1 [expr {$y1 + $mim_rise}]}
+    return [list $x0 $y0 $x1 $y1]
+}
+
+# Each row: tiles with origins, ring box, rail, pins and the nets of its two channels
+set placed {}
+foreach row $rows {
+    lassign $row kind list
+    set rail [expr {$kind eq "p" ? "VDD" : "VSS"}]
+    set cursor [expr {$ring_margin + $ring_width + 0.6}]
+    set height 0.0
+    set origins {}
+    foreach tile $list {
+        lassign [tile_extent $tile] x0 y0 x1 y1
+        lappend origins [list [expr {$cursor - $x0}] [expr {-$y0}]]
+        set cursor [expr {$cursor + $x1 - $x0 + [dict get $tile_gap [dict get $tile kind]]}]
+        set height [expr {max($height, $y1 - $y0)}]
+    }
+    set inner [list $ring_width 0.0 [expr {$cursor + $ring_margin - [dict get $tile_gap [dict get [lindex $list end] kind]]}] $height]
+    lset inner 0 [expr {$ring_width + 0.6 - $ring_margin}]
+    lset inner 1 [expr {-$ring_margin}]
+    lset inner 3 [expr {$height + $ring_margin}]
+    set pins {}
+    foreach tile $list origin $origins {
+        lappend pins {*}[tile_pins $tile {*}$origin]
+    }
+    set up [list $rail]
+    set down {}
+    foreach pin $pins {
+        lassign $pin net x y side
+        if {$side eq "up" && $net ni $up} {lappend up $net}
+        if {$side eq "down" && $net ni $down} {lappend down $net}
+    }
+    lappend placed [dict create kind $kind rail $rail tiles $list origins $origins inner $inner \
+        pins $pins up $up down $down]
+}
+
+# Nets that need a vertical trunk: ports, array nets and nets of more than one channel
+set uses [dict create]
+foreach row $placed {
+    foreach net [concat [dict get $row up] [dict get $row down]] {dict incr uses $net}
+}
+set array_nets {VSS VCM}
+foreach group $groups {
+    lassign $group name count top bottom
+    foreach {side other} {P N N P} {
+        foreach net [list $top $bottom] {
+            set net [string map [list "{s}" $side "{o}" $other] $net]
+            if {$net ni $array_nets} {lappend array_nets $net}
+        }
+    }
+}
+set trunk_nets {VSS VDD}
+foreach net [concat $array_nets $ports] {
+    if {$net ni $trunk_nets} {lappend trunk_nets $net}
+}
+dict for {net count} $uses {
+    if {$count > 1 && $net ni $trunk_nets} {lappend trunk_nets $net}
+}
+
+# Top plates escape on metal5, so their trunks are wide enough for via4.
+set top_nets {}
+foreach group $groups {
+    lassign $group name count top bottom
+    foreach {side other} {P N N P} {
+        set net [string map [list "{s}" $side "{o}" $other] $top]
+        if {$net ni $top_nets} {lappend top_nets $net}
+    }
+}
+set trunk_x [dict create]
+set trunk_w [dict create]
+set cursor 0.0
+foreach net $trunk_nets {
+    set width [expr {$net in {VSS VDD} ? 2.0 : ($net in $top_nets ? 1.6 : 0.6)}]
+    dict set trunk_x $net [expr {$cursor + $width / 2.0}]
+    dict set trunk_w $net $width
+    set cursor [expr {$cursor + $width + 0.5}]
+}
+set body_x [expr {$cursor + 2.0}]
+puts "[llength $trunk_nets] trunks, devices from x = $body_x um"
+
+# Drawing of the device rows
+
+set spans [dict create]
+proc reach {net y} {
+    global spans
+    if {[dict exists $spans $net]} {
+        lassign [dict get $spans $net] low high
+        dict set spans $net [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
+    } else {
+        dict set spans $net [list $y $y]
+    }
+}
+
+set labelled {}
+proc name_net {net layer x0 y0 x1 y1} {
+    global labelled ports
+    if {$net in $labelled || [string first "/" $net] >= 0} return
+    lappend labelled $net
+    tag $layer $x0 $y0 $x1 $y1 $net [expr {$net in $ports}]
+}
+
+proc ring {kind x0 y0 x1 y1} {
+    global ring_width
+    set half [expr {$ring_width / 2.0}]
+    set cx0 [expr {$x0 - $half}]
+    set cy0 [expr {$y0 - $half}]
+    set cx1 [expr {$x1 + $half}]
+    set cy1 [expr {$y1 + $half}]
+    set tap [expr {$kind eq "p" ? "ntap" : "ptap"}]
+    set contact [expr {$kind eq "p" ? "nsc" : "psc"}]
+    foreach {layer h} [list $tap $half $contact 0.085 li 0.165 mcon 0.085 m1 0.145] {
+        rect $layer [expr {$cx0 - $h}] [expr {$cy0 - $h}] [expr {$cx0 + $h}] [expr {$cy1 + $h}]
+        rect $layer [expr {$cx1 - $h}] [expr {$cy0 - $h}] [expr {$cx1 + $h}] [expr {$cy1 + $h}]
+        rect $layer [expr {$cx0 - $h}] [expr {$cy0 - $h}] [expr {$cx1 + $h}] [expr {$cy0 + $h}]
+        rect $layer [expr {$cx0 - $h}] [expr {$cy1 - $h}] [expr {$cx1 + $h}] [expr {$cy1 + $h}]
+    }
+    if {$kind eq "p"} {
+        rect nwell [expr {$cx0 - $half - 0.4}] [expr {$cy0 - $half - 0.4}] \
+            [expr {$cx1 + $half + 0.4}] [expr {$cy1 + $half + 0.4}]
+    }
+}
+
+# Contacts from a placed tile up to metal2 at its pins
+proc tile_contacts {tile ox oy} {
+    set cell [dict get $tile cell]
+    switch [dict get $tile kind] {
+        mos {
+            foreach terminal {drain source} {
+                lassign [dict get $cell $terminal] x y0 y1
+                set x [expr {$ox + $x}]
+                rect m1 [expr {$x - 0.13}] [expr {$oy + $y0}] [expr {$x + 0.13}] [expr {$oy + $y1}]
+                rect via1 [expr {$x - 0.13}] [expr {$oy + $y0 + 0.03}] [expr {$x + 0.13}] [expr {$oy + $y1 - 0.03}]
+            }
+            lassign [dict get $cell gate] x0 y0 x1 y1
+            set x [expr {$ox + ($x0 + $x1) / 2.0}]
+            rect m1 [expr {$x - 0.16}] [expr {$oy + $y0 - 0.27}] [expr {$x + 0.16}] [expr {$oy + $y1}]
+            rect via1 [expr {$x - 0.13}] [expr {$oy + $y0 - 0.24}] [expr {$x + 0.13}] [expr {$oy + $y0 + 0.02}]
+        }
+        res {
+            foreach head [dict get $cell heads] {
+                lassign $head x0 y0 x1 y1
+                set x [expr {$ox + ($x0 + $x1) / 2.0}]
+                set y [expr {$oy + ($y0 + $y1) / 2.0}]
+                rect via1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+            }
+        }
+        mim {
+            lassign [dict get $cell top] x0 y0 x1 y1
+            lassign [dict get $cell plate] px0 py0 px1 py1
+            set x [expr {$ox + ($x0 + $x1) / 2.0}]
+            rect m4 [expr {$x - 0.3}] [expr {$oy + $y1 - 0.1}] [expr {$x + 0.3}] [expr {$oy + $py1 + 1.8}]
+            stack24 $x [expr {$oy + $py1 + 1.5}]
+            lassign [dict get $cell bottom] x0 y0 x1 y1
+            set x [expr {$ox + ($x0 + $x1) / 2.0}]
+            rect via2 [expr {$x - 0.2}] [expr {$oy + $y0 + 0.2}] [expr {$x + 0.2}] [expr {$oy + $y0 + 0.6}]
+        }
+    }
+}
+
+# Metal1 to metal2 at a point of a tap ring
+proc ring_via {x y} {
+    rect m1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+# Tracks of one channel; trunk nets run to the trunk on the left
+proc channel {nets pins side first_y} {
+    global track_pitch trunk_x
+    set y $first_y
+    set step [expr {$side eq "up" ? $track_pitch : -$track_pitch}]
+    foreach net $nets {
+        set xs {}
+        foreach pin $pins {
+            lassign $pin pin_net x start pin_side
+            if {$pin_net ne $net || $pin_side ne $side} continue
+            lappend xs $x
+            set end [expr {$side eq "up" ? $y + 0.3 : $y - 0.3}]
+            rect m2 [expr {$x - 0.14}] $start [expr {$x + 0.14}] $end
+            rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+        }
+        set xs [lsort -real $xs]
+        set left [expr {[lindex $xs 0] - 0.3}]
+        set right [expr {[lindex $xs end] + 0.3}]
+        if {[dict exists $trunk_x $net]} {
+            set tx [dict get $trunk_x $net]
+            set left [expr {$tx - 0.35}]
+            rect via3 [expr {$tx - 0.2}] [expr {$y - 0.2}] [expr {$tx + 0.2}] [expr {$y + 0.2}]
+            reach $net $y
+        }
+        if {[llength $xs] > 1 || [dict exists $trunk_x $net]} {
+            rect m3 $left [expr {$y - 0.23}] $right [expr {$y + 0.23}]
+            name_net $net m3 [expr {$right - 0.3}] [expr {$y - 0.2}] $right [expr {$y + 0.2}]
+        }
+        set y [expr {$y + $step}]
+    }
+    return [expr {$y - $step}]
+}
+
+set y_base 0.0
+foreach row $placed {
+    lassign [dict get $row inner] ix0 iy0 ix1 iy1
+    set down [dict get $row down]
+    set up [dict get $row up]
+    set ring_bottom [expr {$iy0 - $ring_width}]
+    set ring_top [expr {$iy1 + $ring_width}]
+    set local_bottom [expr {$ring_bottom - 0.8 - max(0, [llength $down] - 1) * $track_pitch - 0.5}]
+    set dx $body_x
+    set dy [expr {$y_base - $local_bottom}]
+
+    # Place the tiles
+    set pins {}
+    foreach tile [dict get $row tiles] origin [dict get $row origins] {
+        lassign $origin ox oy
+        set ox [expr {$ox + $dx}]
+        set oy [expr {$oy + $dy}]
+        getcell [dict get $tile cell name] child 0 0 parent [i $ox] [i $oy]
+        tile_contacts $tile $ox $oy
+        lappend pins {*}[tile_pins $tile $ox $oy]
+    }
+
+    # Guard ring, tied by a stub from its top left corner
+    set kind [dict get $row kind]
+    ring $kind [expr {$ix0 + $dx}] [expr {$iy0 + $dy}] [expr {$ix1 + $dx}] [expr {$iy1 + $dy}]
+    set x [expr {$ix0 + $dx - $ring_width / 2.0}]
+    set y [expr {$iy1 + $dy + $ring_width / 2.0}]
+    ring_via $x $y
+    lappend pins [list [dict get $row rail] $x [expr {$y - 0.2}] up]
+
+    # Channels above and below
+    set top [channel $up $pins up [expr {$ring_top + $dy + 0.8}]]
+    channel $down $pins down [expr {$ring_bottom + $dy - 0.8}]
+    set y_base [expr {$top + 0.5 + 1.5}]
+}
+puts "device rows end at y = $y_base um"
+
+# Unit array
+# Each row holds one half of one group of one side. The two halves of a group are mirrored
+# about the centre line, and its P and N rows sit at equal distances, so every group of
+# both sides has its centroid at the centre of the array.
+
+set columns 24
+lassign [dict get $unit cap] cap_x0 cap_y0 cap_x1 cap_y1
+lassign [dict get $unit plate] plate_x0 plate_y0 plate_x1 plate_y1
+lassign [dict get $unit top] top_x0 top_y0 top_x1 top_y1
+lassign [dict get $unit bottom] bottom_x0 bottom_y0 bottom_x1 bottom_y1
+set pitch_x [expr {ceil(($plate_x1 - $cap_x0 + 1.34) / 0.05 - 1e-6) * 0.05}]
+set pitch_y 4.2
+
+set above {}
+set below {}
+set index 0
+foreach group $groups {
+    lassign $group name count top bottom
+    set halves [list [expr {($count + 1) / 2}] [expr {$count / 2}]]
+    set height [expr {max(1, ([lindex $halves 0] + $columns - 1) / $columns)}]
+    foreach side [expr {$index % 2 ? {N P} : {P N}}] {
+        set other [expr {$side eq "P" ? "N" : "P"}]
+        set nets {}
+        foreach net [list $top $bottom] {lappend nets [string map [list "{s}" $side "{o}" $other] $net]}
+        foreach half $halves list {above below} {
+            for {set r 0} {$r < $height} {incr r} {
+                set units [expr {$half / $height + ($r < $half % $height)}]
+                lappend $list [list {*}$nets $units "$name $side"]
+            }
+        }
+    }
+    incr index
+}
+set grid [list {}]
+foreach entry [lreverse $below] {lappend grid [linsert $entry end below]}
+foreach entry $above {lappend grid [linsert $entry end above]}
+lappend grid {}
+set grid_rows [llength $grid]
+puts "unit array: [expr {$columns + 2}] columns, $grid_rows rows"
+
+set array_x [expr {$body_x - $plate_x0 + 1.0}]
+set array_y [expr {$y_base + 2.0 - $plate_y0}]
+
+# Which columns of each row hold units
+set filled {}
+foreach entry $grid {
+    set cols {}
+    if {[llength $entry]} {
+        lassign $entry net_top net_bottom units label half
+        set start [expr {$half eq "above" ? ($columns - $units) / 2 : ($columns - $units + 1) / 2}]
+        for {set c 1} {$c <= $units} {incr c} {lappend cols [expr {$start + $c}]}
+    }
+    lappend filled $cols
+}
+
+set strap_y0 [expr {$bottom_y1 + 0.32}]
+for {set row 0} {$row < $grid_rows} {incr row} {
+    set cols [lindex $filled $row]
+    set oy [expr {$array_y + $row * $pitch_y}]
+    for {set c 0} {$c <= $columns + 1} {incr c} {
+        set ox [expr {$array_x + $c * $pitch_x}]
+        getcell [dict get $unit name] child 0 0 parent [i $ox] [i $oy]
+        if {$c in $cols} continue
+
+        # Dummy: plates shorted on metal4, bottom plate joined to its dummy neighbours
+        rect m4 [expr {$ox + $top_x1 - 0.1}] [expr {$oy - 0.4}] [expr {$ox + $bottom_x0 + 0.1}] [expr {$oy + 0.4}]
+        if {$c <= $columns && ($c + 1) ni $cols} {
+            rect m3 [expr {$ox + $plate_x1}] [expr {$oy + $plate_y0}] [expr {$ox + $pitch_x + $plate_x0}] [expr {$oy + $plate_y1}]
+        }
+    }
+    if {![llength $cols]} continue
+
+    # Units: bottom plates joined on metal3, top plates on a metal4 strap above the row
+    lassign [lindex $grid $row] net_top net_bottom
+    set first [expr {$array_x + [lindex $cols 0] * $pitch_x}]
+    set last [expr {$array_x + [lindex $cols end] * $pitch_x}]
+    rect m3 [expr {$first + $plate_x0}] [expr {$oy + $plate_y0}] [expr {$last + $plate_x1}] [expr {$oy + $plate_y1}]
+    foreach c $cols {
+        set ox [expr {$array_x + $c * $pitch_x}]
+        rect m4 [expr {$ox + $top_x0}] [expr {$oy + $top_y1 - 0.1}] [expr {$ox + $top_x1}] [expr {$oy + $strap_y0 + 0.4}]
+    }
+    rect m4 [expr {$first + $top_x0}] [expr {$oy + $strap_y0}] [expr {$last + $top_x1}] [expr {$oy + $strap_y0 + 0.4}]
+
+    # Top plate escape on metal5 to its trunk
+    set vx [expr {$first + $top_x0}]
+    set vy [expr {$oy + $strap_y0}]
+    rect via4 $vx $vy [expr {$vx + 1.2}] [expr {$vy + 1.2}]
+    set tx [dict get $trunk_x $net_top]
+    set cy [expr {$vy + 0.6}]
+    rect m5 [expr {$tx - 0.8}] [expr {$cy - 0.8}] [expr {$vx + 1.4}] [expr {$cy + 0.8}]
+    rect via4 [expr {$tx - 0.6}] [expr {$cy - 0.6}] [expr {$tx + 0.6}] [expr {$cy + 0.6}]
+    reach $net_top $cy
+
+    # Bottom plate escape on metal2 to its trunk
+    set bx [expr {$first + $plate_x0}]
+    rect m3 [expr {$bx - 0.75}] [expr {$oy - 0.3}] [expr {$bx + 0.05}] [expr {$oy + 0.3}]
+    rect via2 [expr {$bx - 0.7}] [expr {$oy - 0.2}] [expr {$bx - 0.3}] [expr {$oy + 0.2}]
+    set tx [dict get $trunk_x $net_bottom]
+    rect m2 [expr {$tx - 0.3}] [expr {$oy - 0.25}] [expr {$bx - 0.25}] [expr {$oy + 0.25}]
+    stack24 $tx $oy
+    reach $net_bottom $oy
+}
+
+# Frame of dummy bottom plates, substrate ring under it, both on VSS
+set fx0 [expr {$array_x + $plate_x0 - 0.5}]
+set fy0 [expr {$array_y + $plate_y0 - 0.5}]
+set fx1 [expr {$array_x + ($columns + 1) * $pitch_x + $plate_x1 + 0.5}]
+set fy1 [expr {$array_y + ($grid_rows - 1) * $pitch_y + $plate_y1 + 0.5}]
+foreach {x0 y0 x1 y1} [list $fx0 $fy0 $fx0 $fy1 $fx1 $fy0 $fx1 $fy1 $fx0 $fy0 $fx1 $fy0 $fx0 $fy1 $fx1 $fy1] {
+    rect m3 [expr {$x0 - 0.5}] [expr {$y0 - 0.5}] [expr {$x1 + 0.5}] [expr {$y1 + 0.5}]
+}
+ring n [expr {$fx0 + 0.25}] [expr {$fy0 + 0.25}] [expr {$fx1 - 0.25}] [expr {$fy1 - 0.25}]
+for {set x [expr {$fx0 + 2.0}]} {$x < $fx1 - 1.0} {set x [expr {$x + 8.0}]} {
+    foreach y [list $fy0 $fy1] {
+        ring_via $x $y
+        rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    }
+}
+set tx [dict get $trunk_x VSS]
+rect m3 [expr {$tx - 0.5}] [expr {$fy0 - 0.5}] $fx0 [expr {$fy0 + 0.5}]
+rect via3 [expr {$tx - 0.6}] [expr {$fy0 - 0.3}] [expr {$tx + 0.6}] [expr {$fy0 + 0.3}]
+reach VSS $fy0
+
+# Trunks, labelled with their nets
+foreach net $trunk_nets {
+    if {![dict exists $spans $net]} {
+        puts "no connection to $net"
+        continue
+    }
+    lassign [dict get $spans $net] low high
+    set x [dict get $trunk_x $net]
+    set half [expr {[dict get $trunk_w $net] / 2.0}]
+    rect m4 [expr {$x - $half}] [expr {$low - 0.8}] [expr {$x + $half}] [expr {$high + 0.8}]
+    name_net $net m4 [expr {$x - $half}] [expr {$low - 0.8}] [expr {$x + $half}] [expr {$low - 0.2}]
+}
+
+# Write the layout
+select top cell
+puts "mdac_core: [expr {[u [lindex [box values] 2]] - [u [lindex [box values] 0]]}] x [expr {[u [lindex [box values] 3]] - [u [lindex [box values] 1]]}] um"
+save mdac_core
+gds write mdac_core.gds
+puts "wrote [file join $out mdac_core.gds]"
+quit -noprompt
