@@ -85,40 +85,6 @@ XT3NV TB3N VCM TRIM3_B TRIM3 VDD VSS mdac_tg wn=0.84 wp=1.68
 XT4NO TB4N OUTN TRIM4 TRIM4_B VDD VSS mdac_tg wn=1 wp=2
 XT4NV TB4N VCM TRIM4_B TRIM4 VDD VSS mdac_tg wn=1 wp=2
 
-* MIM bottom plates, 1.2 fF a unit
-CBTOPP TOPP VSS 4.8f
-CBTOPN TOPN VSS 4.8f
-CBOUTP OUTP VSS 30f
-CBOUTN OUTN VSS 30f
-CBLSP LSP VSS 78f
-CBLSN LSN VSS 78f
-CBT0P TB0P VSS 1.2f
-CBT1P TB1P VSS 2.4f
-CBT2P TB2P VSS 4.8f
-CBT3P TB3P VSS 9.6f
-CBT4P TB4P VSS 19.2f
-CBT0N TB0N VSS 1.2f
-CBT1N TB1N VSS 2.4f
-CBT2N TB2N VSS 4.8f
-CBT3N TB3N VSS 9.6f
-CBT4N TB4N VSS 19.2f
-CBVCM VCM VSS 504f
-CBCMP CTP VSS 6f
-CBCMN CTN VSS 6f
-
-* wiring
-CWTOPP TOPP VSS 30f
-CWTOPN TOPN VSS 30f
-CWOUTP OUTP VSS 25f
-CWOUTN OUTN VSS 25f
-CWOAP OAP VSS 10f
-CWOAN OAN VSS 10f
-CWTP TP VSS 12f
-CWTN TN VSS 12f
-CWLSP LSP VSS 5f
-CWLSN LSN VSS 5f
-CWCMC CMC VSS 3f
-
 * unit capacitors, one 2 x 2 um MIM unit a line
 * The lines below are written by scripts/mdac_caps.py from cells/mdac_units.tsv. Change the counts there and rerun it.
 * begin units (scripts/mdac_caps.py)

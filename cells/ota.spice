@@ -26,11 +26,4 @@ XM8 SP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=5 ad=6.96 as=6.96 pd=25.7
 XM9 SN CMC VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=5 ad=1.74 as=1.74 pd=7.74 ps=7.74 $ small gate area keeps the CMFB divider near 0.5
 XM10 SP CMC VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=5 ad=1.74 as=1.74 pd=7.74 ps=7.74 $ five fingers of the 2 um bias diode
 
-* wiring
-CWN DN VSS 5f
-CWP DP VSS 5f
-CWT TAIL VSS 8f
-CWSN SN VSS 5f
-CWSP SP VSS 5f
-
 .ends ota
