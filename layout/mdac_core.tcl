@@ -341,13 +341,16 @@ foreach device $devices {
 # Rows of tiles: polarity and tile list
 set rows {}
 
-# OTA pairs, each interdigitated in its own row
-foreach {first second} {XM1 XM2 XM3 XM4 XM5 XM6 XM7 XM8 XM9 XM10} {
+# OTA pairs, each interdigitated in its own row, placed last so that the input pair sits
+# next to the unit array and the summing nodes stay short
+set amplifier_rows {}
+foreach {first second} {XM7 XM8 XM9 XM10 XM5 XM6 XM3 XM4} {
     set a [dict get $role $first]
-    lappend rows [list [polarity [dict get $a model]] [matched_row $a [dict get $role $second]]]
+    lappend amplifier_rows [list [polarity [dict get $a model]] [matched_row $a [dict get $role $second]]]
 }
 set tail [dict get $role XM0]
-lappend rows [list n [concat [list [dummy_tile $tail]] [fingers $tail] [list [dummy_tile $tail]]]]
+lappend amplifier_rows [list n [concat [list [dummy_tile $tail]] [fingers $tail] [list [dummy_tile $tail]]]]
+lappend amplifier_rows [list n [matched_row [dict get $role XM1] [dict get $role XM2]]]
 foreach key [dict keys $role] {
     if {$key ni {XM0 XM1 XM2 XM3 XM4 XM5 XM6 XM7 XM8 XM9 XM10}} {
         dict lappend others [polarity [dict get $role $key model]] [dict get $role $key]
@@ -408,6 +411,7 @@ foreach device $mims {
     lappend current [dict create kind mim cell $cell device [dict get $device name] top $top bottom $bottom]
 }
 if {[llength $current]} {lappend rows [list m $current]}
+lappend rows {*}$amplifier_rows
 
 # Unit capacitor
 set unit [mim_cell 2 2]
@@ -513,31 +517,34 @@ foreach group $groups {
         }
     }
 }
+# Trunk order from the left: rails, nets of the devices alone, then the array nets in the
+# reverse order of the table, so that the summing nodes lie next to the array.
 set trunk_nets {VSS VDD}
-foreach net [concat $array_nets $ports] {
-    if {$net ni $trunk_nets} {lappend trunk_nets $net}
+foreach net $ports {
+    if {$net ni $trunk_nets && $net ni $array_nets} {lappend trunk_nets $net}
 }
 dict for {net count} $uses {
-    if {$count > 1 && $net ni $trunk_nets} {lappend trunk_nets $net}
+    if {$count > 1 && $net ni $trunk_nets && $net ni $array_nets} {lappend trunk_nets $net}
+}
+foreach net [lreverse $array_nets] {
+    if {$net ni $trunk_nets} {lappend trunk_nets $net}
 }
 
-# Top plates escape on metal5, so their trunks are wide enough for via4.
-set top_nets {}
-foreach group $groups {
-    lassign $group name count top bottom
-    foreach {side other} {P N N P} {
-        set net [string map [list "{s}" $side "{o}" $other] $top]
-        if {$net ni $top_nets} {lappend top_nets $net}
-    }
-}
+# A grounded shield runs between every two signal trunks.
 set trunk_x [dict create]
 set trunk_w [dict create]
+set shields {}
 set cursor 0.0
 foreach net $trunk_nets {
-    set width [expr {$net in {VSS VDD} ? 2.0 : ($net in $top_nets ? 1.6 : 0.6)}]
-    dict set trunk_x $net [expr {$cursor + $width / 2.0}]
+    set width [expr {$net in {VSS VDD} ? 2.0 : 0.6}]
+    set reach $width
+    if {$net ni {VSS VDD}} {
+        lappend shields [expr {$cursor + 0.45}]
+        set cursor [expr {$cursor + 0.9}]
+    }
+    dict set trunk_x $net [expr {$cursor + $reach / 2.0}]
     dict set trunk_w $net $width
-    set cursor [expr {$cursor + $width + 0.5}]
+    set cursor [expr {$cursor + $reach + 0.3}]
 }
 set body_x [expr {$cursor + 2.0}]
 puts "[llength $trunk_nets] trunks, devices from x = $body_x um"
@@ -781,15 +788,15 @@ for {set row 0} {$row < $grid_rows} {incr row} {
     }
     rect m4 [expr {$first + $top_x0}] [expr {$oy + $strap_y0}] [expr {$last + $top_x1}] [expr {$oy + $strap_y0 + 0.4}]
 
-    # Top plate escape on metal5 to its trunk
-    set vx [expr {$first + $top_x0}]
-    set vy [expr {$oy + $strap_y0}]
-    rect via4 $vx $vy [expr {$vx + 1.2}] [expr {$vy + 1.2}]
+    # Top plate escape: the strap runs on over the dummies and the frame, then crosses the trunks on metal3
+    set hop [expr {$body_x - 1.0}]
+    set y [expr {$oy + $strap_y0 + 0.2}]
+    rect m4 [expr {$hop - 0.3}] [expr {$y - 0.2}] [expr {$first + $top_x0}] [expr {$y + 0.2}]
+    rect via3 [expr {$hop - 0.2}] [expr {$y - 0.16}] [expr {$hop + 0.2}] [expr {$y + 0.16}]
     set tx [dict get $trunk_x $net_top]
-    set cy [expr {$vy + 0.6}]
-    rect m5 [expr {$tx - 0.8}] [expr {$cy - 0.8}] [expr {$vx + 1.4}] [expr {$cy + 0.8}]
-    rect via4 [expr {$tx - 0.6}] [expr {$cy - 0.6}] [expr {$tx + 0.6}] [expr {$cy + 0.6}]
-    reach $net_top $cy
+    rect m3 [expr {$tx - 0.35}] [expr {$y - 0.23}] [expr {$hop + 0.35}] [expr {$y + 0.23}]
+    rect via3 [expr {$tx - 0.2}] [expr {$y - 0.16}] [expr {$tx + 0.2}] [expr {$y + 0.16}]
+    reach $net_top $y
 
     # Bottom plate escape on metal2 to its trunk
     set bx [expr {$first + $plate_x0}]
@@ -821,18 +828,39 @@ rect m3 [expr {$tx - 0.5}] [expr {$fy0 - 0.5}] $fx0 [expr {$fy0 + 0.5}]
 rect via3 [expr {$tx - 0.6}] [expr {$fy0 - 0.3}] [expr {$tx + 0.6}] [expr {$fy0 + 0.3}]
 reach VSS $fy0
 
+# Grounded shields between the array rows and between their escapes
+for {set row 0} {$row < $grid_rows - 1} {incr row} {
+    set y [expr {$array_y + $row * $pitch_y + $strap_y0 + 0.84}]
+    rect m4 [expr {$body_x - 0.5}] $y [expr {$fx1 + 0.5}] [expr {$y + 0.4}]
+    foreach x [list $fx0 $fx1] {
+        rect via3 [expr {$x - 0.2}] [expr {$y + 0.04}] [expr {$x + 0.2}] [expr {$y + 0.36}]
+    }
+}
+
 # Trunks, labelled with their nets
+set y_top 0.0
 foreach net $trunk_nets {
     if {![dict exists $spans $net]} {
         puts "no connection to $net"
         continue
     }
     lassign [dict get $spans $net] low high
+    set y_top [expr {max($y_top, $high + 0.8)}]
+    if {$net eq "VSS"} {set low -2.0}
     set x [dict get $trunk_x $net]
     set half [expr {[dict get $trunk_w $net] / 2.0}]
     rect m4 [expr {$x - $half}] [expr {$low - 0.8}] [expr {$x + $half}] [expr {$high + 0.8}]
     name_net $net m4 [expr {$x - $half}] [expr {$low - 0.8}] [expr {$x + $half}] [expr {$low - 0.2}]
 }
+
+# Trunk shields, tied to VSS by a metal3 bus below the rows
+foreach x $shields {
+    rect m4 [expr {$x - 0.15}] -2.3 [expr {$x + 0.15}] $y_top
+    rect m4 [expr {$x - 0.25}] -2.3 [expr {$x + 0.25}] -1.7
+    rect via3 [expr {$x - 0.2}] -2.2 [expr {$x + 0.2}] -1.8
+}
+rect m3 [expr {[dict get $trunk_x VSS] - 0.5}] -2.3 [expr {[lindex $shields end] + 0.3}] -1.7
+rect via3 [expr {[dict get $trunk_x VSS] - 0.5}] -2.2 [expr {[dict get $trunk_x VSS] + 0.5}] -1.8
 
 # Write the layout
 select top cell
