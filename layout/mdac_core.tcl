@@ -105,14 +105,14 @@ proc read_subckts {path} {
     return $subckts
 }
 
-# Flattened devices: name model nets w l nf parent
+# Flattened devices: name, model, nets, w, l, nf, m and the subcircuit they sit in
 proc flatten {subckts name prefix netmap params parent} {
     set devices {}
     foreach words [dict get $subckts $name body] {
         set element [lindex $words 0]
         set kind [string toupper [string index $element 0]]
         if {$kind ne "X"} {
-            puts "skipped ideal element $prefix$element"
+            puts "not drawn: ideal element $prefix$element"
             continue
         }
         set positional {}
@@ -142,8 +142,8 @@ proc flatten {subckts name prefix netmap params parent} {
             lappend devices {*}[flatten $subckts $model "$prefix$element/" $map $inner $model]
         } else {
             set device [dict create name "$prefix$element" model $model nets $nets parent $parent \
-                local $element nf 1]
-            foreach key {w l nf} {
+                local $element nf 1 m 1]
+            foreach key {w l nf m} {
                 if {[dict exists $given $key]} {dict set device $key [spice_eval [dict get $given $key] $params]}
             }
             lappend devices $device
@@ -214,11 +214,13 @@ proc mos_cell {model w l} {
     return $cell
 }
 
+# The generic res_high_po of the schematic is drawn by the 0.35 um generator set to its width.
 proc res_cell {model w l} {
     global cellcache
     set key "$model $w $l"
     if {[dict exists $cellcache $key]} {return [dict get $cellcache $key]}
-    set name [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 w $w wmin $w wmax $w \
+    set generator [expr {$model eq "res_high_po" ? "res_high_po_0p35" : $model}]
+    set name [magic::gencell_makecell sky130::sky130_fd_pr__$generator w $w wmin $w wmax $w \
         l $l nx 1 guard 0]
     load $name
     lassign [cell_bbox] x0 y0 x1 y1
@@ -245,9 +247,7 @@ proc mim_cell {w l} {
 }
 
 # Tiles
-# A tile is one placed cell and its pins; a pin is a net, a point and the side its stub leaves by.
-
-set tiles {}
+# A tile is one placed cell with the nets of its terminals.
 
 proc mos_tile {device finger_w {net_override {}}} {
     set nets [dict get $device nets]
@@ -258,6 +258,7 @@ proc mos_tile {device finger_w {net_override {}}} {
         drain $drain gate $gate source $source body $body]
 }
 
+# Fingers of a device; switches and bias devices are split into fingers of at most 6 um
 proc fingers {device} {
     set nf [dict get $device nf]
     set w [expr {[dict get $device w] / $nf}]
@@ -267,7 +268,7 @@ proc fingers {device} {
     }
     set w [expr {round($w * 200.0) / 200.0}]
     set result {}
-    for {set k 0} {$k < $nf} {incr k} {lappend result [mos_tile $device $w]}
+    for {set k 0} {$k < $nf * [dict get $device m]} {incr k} {lappend result [mos_tile $device $w]}
     return $result
 }
 
@@ -443,7 +444,6 @@ proc tile_pins {tile ox oy} {
             lappend pins [list [dict get $tile gate] [expr {$ox + ($x0 + $x1) / 2.0}] [expr {$oy + $y0 + 0.12}] down]
         }
         res {
-            lassign [dict get $cell bbox] bx0 by0 bx1 by1
             lassign [dict get $cell heads] high low
             foreach head [list $high $low] net [list [dict get $tile a] [dict get $tile b]] side {up down} {
                 lassign $head x0 y0 x1 y1
@@ -462,6 +462,7 @@ proc tile_pins {tile ox oy} {
     return $pins
 }
 
+# Tile box, with the rise of a MIM top plate contact
 proc tile_extent {tile} {
     global mim_rise
     lassign [dict get $tile cell bbox] x0 y0 x1 y1
@@ -474,7 +475,7 @@ set placed {}
 foreach row $rows {
     lassign $row kind list
     set rail [expr {$kind eq "p" ? "VDD" : "VSS"}]
-    set cursor [expr {$ring_margin + $ring_width + 0.6}]
+    set cursor [expr {$ring_width + $ring_margin}]
     set height 0.0
     set origins {}
     foreach tile $list {
@@ -483,10 +484,8 @@ foreach row $rows {
         set cursor [expr {$cursor + $x1 - $x0 + [dict get $tile_gap [dict get $tile kind]]}]
         set height [expr {max($height, $y1 - $y0)}]
     }
-    set inner [list $ring_width 0.0 [expr {$cursor + $ring_margin - [dict get $tile_gap [dict get [lindex $list end] kind]]}] $height]
-    lset inner 0 [expr {$ring_width + 0.6 - $ring_margin}]
-    lset inner 1 [expr {-$ring_margin}]
-    lset inner 3 [expr {$height + $ring_margin}]
+    set right [expr {$cursor - [dict get $tile_gap [dict get [lindex $list end] kind]] + $ring_margin}]
+    set inner [list $ring_width [expr {-$ring_margin}] $right [expr {$height + $ring_margin}]]
     set pins {}
     foreach tile $list origin $origins {
         lappend pins {*}[tile_pins $tile {*}$origin]
@@ -500,6 +499,9 @@ foreach row $rows {
     }
     lappend placed [dict create kind $kind rail $rail tiles $list origins $origins inner $inner \
         pins $pins up $up down $down]
+    set names {}
+    foreach tile $list {lappend names [string map {XOTA/ ""} [dict get $tile device]]}
+    puts "row [llength $placed] ($kind): $names"
 }
 
 # Nets that need a vertical trunk: ports, array nets and nets of more than one channel
@@ -537,14 +539,13 @@ set shields {}
 set cursor 0.0
 foreach net $trunk_nets {
     set width [expr {$net in {VSS VDD} ? 2.0 : 0.6}]
-    set reach $width
     if {$net ni {VSS VDD}} {
         lappend shields [expr {$cursor + 0.45}]
         set cursor [expr {$cursor + 0.9}]
     }
-    dict set trunk_x $net [expr {$cursor + $reach / 2.0}]
+    dict set trunk_x $net [expr {$cursor + $width / 2.0}]
     dict set trunk_w $net $width
-    set cursor [expr {$cursor + $reach + 0.3}]
+    set cursor [expr {$cursor + $width + 0.3}]
 }
 set body_x [expr {$cursor + 2.0}]
 puts "[llength $trunk_nets] trunks, devices from x = $body_x um"
@@ -706,9 +707,9 @@ foreach row $placed {
 puts "device rows end at y = $y_base um"
 
 # Unit array
-# Each row holds one half of one group of one side. The two halves of a group are mirrored
-# about the centre line, and its P and N rows sit at equal distances, so every group of
-# both sides has its centroid at the centre of the array.
+# Each row holds one half of one group of one side. Both halves of a group and side sit at
+# equal distances above and below the centre line, so every centroid falls on the centre of
+# the array. P and N rows alternate, and which side comes first alternates from group to group.
 
 set columns 24
 lassign [dict get $unit cap] cap_x0 cap_y0 cap_x1 cap_y1
