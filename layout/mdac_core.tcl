@@ -340,8 +340,6 @@ foreach device $devices {
 }
 
 # Rows of tiles: polarity and tile list
-set rows {}
-
 # OTA pairs, each interdigitated in its own row, placed last so that the input pair sits
 # next to the unit array and the summing nodes stay short
 set amplifier_rows {}
@@ -358,14 +356,18 @@ foreach key [dict keys $role] {
     }
 }
 
-# Switches and bias, grouped by model and width
+# Switches and bias, in rows of one model and subcircuit, sorted by width
 set row_limit 90.0
+set bias_rows {}
+set switch_rows {}
 foreach kind {n p} {
     set bymodel [dict create]
     foreach device [dict get $others $kind] {
-        foreach tile [fingers $device] {dict lappend bymodel [dict get $device model] $tile}
+        set key [list [dict get $device model] [dict get $device parent]]
+        foreach tile [fingers $device] {dict lappend bymodel $key $tile}
     }
-    dict for {model list} $bymodel {
+    dict for {key list} $bymodel {
+        set target [expr {[lindex $key 1] eq "mdac_core" ? "bias_rows" : "switch_rows"}]
         set list [lsort -command {apply {{a b} {
             set wa [expr {[lindex [dict get $a cell bbox] 3] - [lindex [dict get $a cell bbox] 1]}]
             set wb [expr {[lindex [dict get $b cell bbox] 3] - [lindex [dict get $b cell bbox] 1]}]
@@ -376,16 +378,20 @@ foreach kind {n p} {
         foreach tile $list {
             lassign [dict get $tile cell bbox] x0 y0 x1 y1
             if {$length + $x1 - $x0 > $row_limit && [llength $current]} {
-                lappend rows [list $kind $current]
+                lappend $target [list $kind $current]
                 set current {}
                 set length 0.0
             }
             lappend current $tile
             set length [expr {$length + $x1 - $x0 + 0.5}]
         }
-        if {[llength $current]} {lappend rows [list $kind $current]}
+        if {[llength $current]} {lappend $target [list $kind $current]}
     }
 }
+
+# Rows from the bottom: bias, its resistors, switches, CMFB capacitors and the amplifier,
+# so that the nets of the array reach their trunks soon
+set rows $bias_rows
 
 # Resistors as straight segments of at most 20 um in series, joined through the channels
 set current {}
@@ -404,6 +410,7 @@ foreach device $resistors {
     }
 }
 if {[llength $current]} {lappend rows [list r $current]}
+lappend rows {*}$switch_rows
 
 set current {}
 foreach device $mims {
@@ -532,20 +539,23 @@ foreach net [lreverse $array_nets] {
     if {$net ni $trunk_nets} {lappend trunk_nets $net}
 }
 
-# A grounded shield runs between every two signal trunks.
+# A grounded shield runs between every two signal trunks, further from the array nets.
 set trunk_x [dict create]
 set trunk_w [dict create]
 set shields {}
 set cursor 0.0
+set clear 0.3
 foreach net $trunk_nets {
     set width [expr {$net in {VSS VDD} ? 2.0 : 0.6}]
+    set cursor [expr {$cursor + $clear}]
+    set clear [expr {$net in $array_nets ? 0.8 : 0.3}]
     if {$net ni {VSS VDD}} {
-        lappend shields [expr {$cursor + 0.45}]
-        set cursor [expr {$cursor + 0.9}]
+        lappend shields [expr {$cursor + 0.15}]
+        set cursor [expr {$cursor + 0.3 + $clear}]
     }
     dict set trunk_x $net [expr {$cursor + $width / 2.0}]
     dict set trunk_w $net $width
-    set cursor [expr {$cursor + $width + 0.3}]
+    set cursor [expr {$cursor + $width}]
 }
 set body_x [expr {$cursor + 2.0}]
 puts "[llength $trunk_nets] trunks, devices from x = $body_x um"
