@@ -65,7 +65,7 @@ within CI's 120.
 ## Running it
 
 You need the machine's EDA tools on the PATH (ngspice with XSPICE and d_cosim, Verilator, Yosys, OpenSTA
-as `sta`, Icarus Verilog), the sky130A kit under `$PDK_ROOT`, Python 3 with NumPy and pytest, and
+as `sta`, Icarus Verilog, Magic), the sky130A kit under `$PDK_ROOT`, Python 3 with NumPy and pytest, and
 `signoff`, the project's sign-off tool. `.ci/run` checks for each of them and installs the Python packages.
 
 Set up and run the main bench, the whole converter on the DC staircase at the typical corner:
@@ -79,6 +79,11 @@ Run the tests:
 `python3 scripts/plots.py build/signoff/reunite` redraws the datasheet plots from a sign-off run, and needs
 matplotlib, which CI does not install because it does not draw them.
 
+`make build` also draws the MDAC core: `make layout` runs `layout/mdac_core.tcl` in Magic, which reads the
+schematic and `cells/mdac_units.tsv` and writes `build/layout/mdac_core.gds` in a few seconds. Its DRC, LVS
+and extraction are checked by `signoff run signoff/mdac_core.toml --only drc,lvs,pex`, and
+`$PYTHON_EXE scripts/layout_png.py` redraws `doc/layout.png` from it.
+
 `make signoff` runs the whole sign-off (`signoff run signoff/reunite.toml`), which is what CI runs after the
 tests. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item is on the list of open items, `signoff/pending`, which CI prints.
@@ -89,6 +94,7 @@ failing item is on the list of open items, `signoff/pending`, which CI prints.
 |---|---|
 | `cells/` | one SPICE subcircuit a block, and the converter top `reunite_adc.spice` with the control wrapper `ctrl.spice` |
 | `rtl/` | conversion control `sar_ctrl.sv` and its d_cosim wrapper |
+| `layout/` | Magic script that draws the MDAC core from its schematic and unit table |
 | `reunite/` | Python command benches, measurements and the tester's trim search |
 | `benches/` | plain ngspice decks |
 | `signoff/` | sign-off configuration, the locked limits and the open items |
