@@ -719,13 +719,17 @@ puts "device rows end at y = $y_base um"
 # Unit array
 # Each row holds one half of one group of one side. Both halves of a group and side sit at
 # equal distances above and below the centre line, so every centroid falls on the centre of
-# the array. P and N rows alternate, and which side comes first alternates from group to group.
+# the array; a group with an odd count puts its extra unit in the half above. P and N rows
+# alternate, and which side comes first alternates from group to group.
 
 set columns 24
 lassign [dict get $unit cap] cap_x0 cap_y0 cap_x1 cap_y1
 lassign [dict get $unit plate] plate_x0 plate_y0 plate_x1 plate_y1
 lassign [dict get $unit top] top_x0 top_y0 top_x1 top_y1
 lassign [dict get $unit bottom] bottom_x0 bottom_y0 bottom_x1 bottom_y1
+
+# Neighbours on other nets keep metal3 1.34 um from each MIM (capm.11). The row pitch leaves
+# room for the top plate strap and a grounded shield between rows.
 set pitch_x [expr {ceil(($plate_x1 - $cap_x0 + 1.34) / 0.05 - 1e-6) * 0.05}]
 set pitch_y 4.2
 
