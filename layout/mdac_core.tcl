@@ -477,6 +477,17 @@ proc tile_extent {tile} {
     return [list $x0 $y0 $x1 $y1]
 }
 
+# Track order in a channel: P side nets, the others, then N side nets, so that the tracks of
+# a differential pair never run side by side
+proc side_order {a b} {
+    set rank {}
+    foreach net [list $a $b] {
+        set tail [string index [lindex [split $net /] end] end]
+        lappend rank [expr {$tail in {P p} ? 0 : ($tail in {N n} ? 2 : 1)}]
+    }
+    return [expr {[lindex $rank 0] - [lindex $rank 1]}]
+}
+
 # Each row: tiles with origins, ring box, rail, pins and the nets of its two channels
 set placed {}
 foreach row $rows {
@@ -504,6 +515,8 @@ foreach row $rows {
         if {$side eq "up" && $net ni $up} {lappend up $net}
         if {$side eq "down" && $net ni $down} {lappend down $net}
     }
+    set up [lsort -command side_order $up]
+    set down [lsort -command side_order $down]
     lappend placed [dict create kind $kind rail $rail tiles $list origins $origins inner $inner \
         pins $pins up $up down $down]
     set names {}
