@@ -19,19 +19,17 @@ XBN NBD IBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.6 ps
 XBNR IBN VCM NBD VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.6 ps=24.6 $ input-pair density at 20 uA
 
 * load bias, cascoded like the loads so that the common-mode reset level is accurate
-XBP1 PBD IBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ fixed load over five at 26 uA
-XBP2 PBD IBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ controlled load over five
-XBPR IBP IBPC PBD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ p cascode over five
+XBP1 PBD IBP VDD VDD sky130_fd_pr__pfet_01v8 w=11.5 l=1 ad=3.34 as=3.34 pd=23.6 ps=23.6 $ fixed load over five at 26 uA
+XBP2 PBD IBP VDD VDD sky130_fd_pr__pfet_01v8 w=2.3 l=1 ad=0.67 as=0.67 pd=5.18 ps=5.18 $ controlled load over five
+XBPR IBP IBPC PBD VDD sky130_fd_pr__pfet_01v8_lvt w=23 l=0.5 ad=6.67 as=6.67 pd=46.6 ps=46.6 $ p cascode over five
 
 * n cascode bias, replica of the input pair source plus 0.2 V
-XNA IBNC IBNC NRS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ cascode density at 10 uA
-XRN NRS NSB VSS sky130_fd_pr__res_high_po w=1 l=45 $ 15 kOhm, input-pair drain margin; the rest widens the n-cascode swing at ff_hot
+XNA IBNC IBNC NSB VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ regular Vt over the lvt cascode: its Vt step sets the pair's drain margin at every corner
 XNB VDD VCM NSB VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ input-pair density at 10 uA, gate at the input CM
 XNS NSB IBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ one tail finger, 20 uA
 
 * p cascode bias, load drain 0.35 V below VDD
-XRP VDD PRS VSS sky130_fd_pr__res_high_po w=1 l=106 $ 35 kOhm at 10 uA
-XPC IBPC IBPC PRS VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ p cascode density at 10 uA
+XPC IBPC IBPC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dense diode: its overdrive less the cascode's tracks the loads' Vdsat
 
 * switched-capacitor CMFB: the caps hold VCM minus the load bias from HOLD and join the outputs in AMP
 XCMP CMC CTP sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about the controlled-load gate capacitance, small because it loads the OTA output

@@ -11,20 +11,20 @@ XM1 DN INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=112 l=0.35 nf=8 ad=18.2 as=18.
 XM2 DP INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=112 l=0.35 nf=8 ad=18.2 as=18.2 pd=66.6 ps=66.6 $ wide for gm at ss_cold, long enough for the gain at ff_hot
 
 * n cascodes
-XM3 OUTN VBNC DN VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 nf=3 ad=5.8 as=5.8 pd=21.2 ps=21.2 $ low Vgs keeps VBNC within the bias compliance
-XM4 OUTP VBNC DP VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 nf=3 ad=5.8 as=5.8 pd=21.2 ps=21.2 $ same density as the VBNC replica
+XM3 OUTN VBNC DN VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=6 ad=10.2 as=10.2 pd=37.0 ps=37.0 $ low Vgs keeps VBNC within the bias compliance
+XM4 OUTP VBNC DP VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=6 ad=10.2 as=10.2 pd=37.0 ps=37.0 $ same density as the VBNC replica
 
 * p cascodes
-XM5 OUTN VBPC SN VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=5 ad=6.96 as=6.96 pd=25.7 ps=25.7 $ lvt so that VBPC stays above 0.4 V at ss_cold
-XM6 OUTP VBPC SP VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=5 ad=6.96 as=6.96 pd=25.7 ps=25.7 $ same density as the VBPC replica
+XM5 OUTN VBPC SN VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 nf=12 ad=19.0 as=19.0 pd=68.8 ps=68.8 $ lvt so that VBPC stays above 0.4 V at ss_cold
+XM6 OUTP VBPC SP VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 nf=12 ad=19.0 as=19.0 pd=68.8 ps=68.8 $ same density as the VBPC replica
 
 * fixed loads
-XM7 SN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=5 ad=6.96 as=6.96 pd=25.7 ps=25.7 $ long L for matching and output resistance
-XM8 SP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=5 ad=6.96 as=6.96 pd=25.7 ps=25.7 $ five fingers of the 8 um bias diode
+XM7 SN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=1 nf=6 ad=10.2 as=10.2 pd=37.0 ps=37.0 $ long L for matching and output resistance
+XM8 SP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=1 nf=6 ad=10.2 as=10.2 pd=37.0 ps=37.0 $ five fingers of the 8 um bias diode
 
 * common-mode controlled loads
-XM9 SN CMC VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=5 ad=1.74 as=1.74 pd=7.74 ps=7.74 $ small gate area keeps the CMFB divider near 0.5
-XM10 SP CMC VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=5 ad=1.74 as=1.74 pd=7.74 ps=7.74 $ five fingers of the 2 um bias diode
+XM9 SN CMC VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=1 nf=2 ad=2.61 as=2.61 pd=9.87 ps=9.87 $ small gate area keeps the CMFB divider near 0.5
+XM10 SP CMC VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=1 nf=2 ad=2.61 as=2.61 pd=9.87 ps=9.87 $ five fingers of the 2 um bias diode
 
 * wiring
 CWN DN VSS 5f
