@@ -187,8 +187,8 @@ XUP55 TP OUTN sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XUP56 TP OUTN sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XUP57 TP OUTN sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XUP58 TP OUTN sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUP59 TP OUTN sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 * shunt to VCM, side P
+XUP59 TP VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XUP60 TP VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XUP61 TP VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XUP62 TP VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -383,23 +383,23 @@ XUP250 TP VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XUP251 TP VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XUP252 TP VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XUP253 TP VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUP254 TP VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUP255 TP VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUP256 TP VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUP257 TP VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUP258 TP VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUP259 TP VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUP260 TP VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUP261 TP VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUP262 TP VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUP263 TP VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUP264 TP VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUP265 TP VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUP266 TP VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUP267 TP VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUP268 TP VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUP269 TP VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 * level shift, side P
+XUP254 OUTP LSP sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XUP255 OUTP LSP sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XUP256 OUTP LSP sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XUP257 OUTP LSP sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XUP258 OUTP LSP sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XUP259 OUTP LSP sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XUP260 OUTP LSP sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XUP261 OUTP LSP sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XUP262 OUTP LSP sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XUP263 OUTP LSP sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XUP264 OUTP LSP sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XUP265 OUTP LSP sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XUP266 OUTP LSP sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XUP267 OUTP LSP sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XUP268 OUTP LSP sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XUP269 OUTP LSP sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XUP270 OUTP LSP sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XUP271 OUTP LSP sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XUP272 OUTP LSP sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -449,22 +449,6 @@ XUP315 OUTP LSP sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XUP316 OUTP LSP sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XUP317 OUTP LSP sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XUP318 OUTP LSP sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUP319 OUTP LSP sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUP320 OUTP LSP sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUP321 OUTP LSP sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUP322 OUTP LSP sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUP323 OUTP LSP sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUP324 OUTP LSP sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUP325 OUTP LSP sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUP326 OUTP LSP sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUP327 OUTP LSP sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUP328 OUTP LSP sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUP329 OUTP LSP sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUP330 OUTP LSP sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUP331 OUTP LSP sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUP332 OUTP LSP sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUP333 OUTP LSP sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUP334 OUTP LSP sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 * feedback, side N
 XUN0 TOPN OUTN sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XUN1 TOPN OUTN sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -532,8 +516,8 @@ XUN55 TN OUTP sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XUN56 TN OUTP sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XUN57 TN OUTP sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XUN58 TN OUTP sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUN59 TN OUTP sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 * shunt to VCM, side N
+XUN59 TN VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XUN60 TN VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XUN61 TN VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XUN62 TN VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -728,23 +712,23 @@ XUN250 TN VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XUN251 TN VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XUN252 TN VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XUN253 TN VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUN254 TN VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUN255 TN VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUN256 TN VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUN257 TN VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUN258 TN VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUN259 TN VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUN260 TN VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUN261 TN VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUN262 TN VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUN263 TN VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUN264 TN VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUN265 TN VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUN266 TN VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUN267 TN VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUN268 TN VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUN269 TN VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 * level shift, side N
+XUN254 OUTN LSN sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XUN255 OUTN LSN sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XUN256 OUTN LSN sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XUN257 OUTN LSN sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XUN258 OUTN LSN sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XUN259 OUTN LSN sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XUN260 OUTN LSN sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XUN261 OUTN LSN sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XUN262 OUTN LSN sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XUN263 OUTN LSN sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XUN264 OUTN LSN sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XUN265 OUTN LSN sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XUN266 OUTN LSN sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XUN267 OUTN LSN sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XUN268 OUTN LSN sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XUN269 OUTN LSN sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XUN270 OUTN LSN sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XUN271 OUTN LSN sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XUN272 OUTN LSN sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -794,22 +778,6 @@ XUN315 OUTN LSN sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XUN316 OUTN LSN sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XUN317 OUTN LSN sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XUN318 OUTN LSN sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUN319 OUTN LSN sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUN320 OUTN LSN sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUN321 OUTN LSN sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUN322 OUTN LSN sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUN323 OUTN LSN sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUN324 OUTN LSN sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUN325 OUTN LSN sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUN326 OUTN LSN sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUN327 OUTN LSN sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUN328 OUTN LSN sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUN329 OUTN LSN sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUN330 OUTN LSN sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUN331 OUTN LSN sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUN332 OUTN LSN sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUN333 OUTN LSN sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUN334 OUTN LSN sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 * end units
 
 .ends mdac_core
