@@ -421,9 +421,6 @@ foreach device $mims {
 if {[llength $current]} {lappend rows [list m $current]}
 lappend rows {*}$amplifier_rows
 
-# Unit capacitor
-set unit [mim_cell 2 2]
-
 # Start the top cell
 load mdac_core
 select top cell
@@ -539,33 +536,41 @@ foreach group $groups {
         }
     }
 }
-# Trunk order from the left: rails, nets of the devices alone, then the array nets in the
-# reverse order of the table, so that the summing nodes lie next to the array.
-set trunk_nets {VSS VDD}
+# Trunk order from the left: rails, nets of the devices alone, then the array nets, with the
+# nets of side P and side N in groups apart and the summing nodes away from the outputs
+proc trunk_rank {net} {
+    set tail [string index [lindex [split $net /] end] end]
+    set side [expr {$tail in {P p} ? 0 : ($tail in {N n} ? 2 : 1)}]
+    set role [expr {[string match -nocase TOP* $net] ? 0 : ([string match -nocase OUT* $net] ? 2 : 1)}]
+    return [expr {$side * 3 + $role}]
+}
+set device_nets {}
 foreach net $ports {
-    if {$net ni $trunk_nets && $net ni $array_nets} {lappend trunk_nets $net}
+    if {$net ni {VSS VDD} && $net ni $array_nets} {lappend device_nets $net}
 }
 dict for {net count} $uses {
-    if {$count > 1 && $net ni $trunk_nets && $net ni $array_nets} {lappend trunk_nets $net}
+    if {$count > 1 && $net ni $device_nets && $net ni {VSS VDD} && $net ni $array_nets} {lappend device_nets $net}
 }
-foreach net [lreverse $array_nets] {
-    if {$net ni $trunk_nets} {lappend trunk_nets $net}
+set trunk_nets {VSS VDD}
+foreach net [lsort -command {apply {{a b} {expr {[trunk_rank $a] - [trunk_rank $b]}}}} $device_nets] {
+    lappend trunk_nets $net
+}
+set rest [lsearch -all -inline -not -exact [lrange $array_nets 1 end] VCM]
+foreach net [lsort -command {apply {{a b} {expr {[trunk_rank $b] - [trunk_rank $a]}}}} [lsearch -all -inline $rest *N]] {
+    lappend trunk_nets $net
+}
+lappend trunk_nets VCM
+foreach net [lsort -command {apply {{a b} {expr {[trunk_rank $a] - [trunk_rank $b]}}}} [lsearch -all -inline $rest *P]] {
+    lappend trunk_nets $net
 }
 
-# A grounded shield runs between every two signal trunks, further from the array nets.
+# No shields between trunks: a wider space does the same for less load.
 set trunk_x [dict create]
 set trunk_w [dict create]
-set shields {}
 set cursor 0.0
-set clear 0.3
 foreach net $trunk_nets {
     set width [expr {$net in {VSS VDD} ? 2.0 : 0.6}]
-    set cursor [expr {$cursor + $clear}]
-    set clear [expr {$net in $array_nets ? 0.8 : 0.3}]
-    if {$net ni {VSS VDD}} {
-        lappend shields [expr {$cursor + 0.15}]
-        set cursor [expr {$cursor + 0.3 + $clear}]
-    }
+    set cursor [expr {$cursor + 1.0}]
     dict set trunk_x $net [expr {$cursor + $width / 2.0}]
     dict set trunk_w $net $width
     set cursor [expr {$cursor + $width}]
@@ -730,117 +735,222 @@ foreach row $placed {
 puts "device rows end at y = $y_base um"
 
 # Unit array
-# Each row holds one half of one group of one side. Both halves of a group and side sit at
-# equal distances above and below the centre line, so every centroid falls on the centre of
-# the array; a group with an odd count puts its extra unit in the half above. P and N rows
-# alternate, and which side comes first alternates from group to group.
+# Side P fills the upper half and side N mirrors it below the seam. Within a half, each group
+# is split into two halves at equal distances above and below the centre row of that half, so
+# all centroids of a side coincide; a group of one unit sits in the centre row. Rows of one
+# top plate net form contiguous bands: the T rows in the middle, then feedback, then level shift,
+# with dummy rows between bands where a P net must stay clear of another.
 
-set columns 24
-lassign [dict get $unit cap] cap_x0 cap_y0 cap_x1 cap_y1
-lassign [dict get $unit plate] plate_x0 plate_y0 plate_x1 plate_y1
-lassign [dict get $unit top] top_x0 top_y0 top_x1 top_y1
-lassign [dict get $unit bottom] bottom_x0 bottom_y0 bottom_x1 bottom_y1
+set columns 34
+set pitch_x 2.84
+set pitch_y 3.48
+set cap_half 1.0
+set contact_half 0.805
+set plate_margin 0.14
+set end_gap 3.98
 
-# Neighbours on other nets keep metal3 1.34 um from each MIM (capm.11). The row pitch leaves
-# room for the top plate strap and a grounded shield between rows.
-set pitch_x [expr {ceil(($plate_x1 - $cap_x0 + 1.34) / 0.05 - 1e-6) * 0.05}]
-set pitch_y 4.2
+# Draw one MIM unit centred at x y with its metal4 top contact
+proc mim_unit {x y} {
+    global cap_half contact_half
+    rect mimcap [expr {$x - $cap_half}] [expr {$y - $cap_half}] [expr {$x + $cap_half}] [expr {$y + $cap_half}]
+    rect mimcc [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
+    rect m4 [expr {$x - $contact_half}] [expr {$y - $contact_half}] [expr {$x + $contact_half}] [expr {$y + $contact_half}]
+}
 
-set above {}
-set below {}
-set index 0
+# Tie a dummy's top plate to its own bottom plate through a via beside it
+proc dummy_unit {x y direction} {
+    global cap_half contact_half
+    mim_unit $x $y
+    set vx [expr {$x + $direction * ($cap_half + 0.42)}]
+    rect via3 [expr {$vx - 0.16}] [expr {$y - 0.16}] [expr {$vx + 0.16}] [expr {$y + 0.16}]
+    rect m4 [expr {$x + $direction * $contact_half}] [expr {$y - 0.23}] [expr {$vx + $direction * 0.23}] [expr {$y + 0.23}]
+}
+
+# Sort the groups into bands
+set centre {}
+set shunt {}
+set opposite {}
+set trims {}
+set attenuation {}
+set feedback {}
+set level_shift {}
 foreach group $groups {
     lassign $group name count top bottom
-    set halves [list [expr {($count + 1) / 2}] [expr {$count / 2}]]
-    set height [expr {max(1, ([lindex $halves 0] + $columns - 1) / $columns)}]
-    foreach side [expr {$index % 2 ? {N P} : {P N}}] {
-        set other [expr {$side eq "P" ? "N" : "P"}]
-        set nets {}
-        foreach net [list $top $bottom] {lappend nets [string map [list "{s}" $side "{o}" $other] $net]}
-        foreach half $halves list {above below} {
-            for {set r 0} {$r < $height} {incr r} {
-                set units [expr {$half / $height + ($r < $half % $height)}]
-                lappend $list [list {*}$nets $units "$name $side"]
-            }
+    if {$count == 1} {
+        lappend centre $group
+    } elseif {$top eq "TOP{s}"} {
+        lappend feedback $group
+    } elseif {$top eq "OUT{s}"} {
+        lappend level_shift $group
+    } elseif {$bottom eq "VCM"} {
+        lappend shunt $group
+    } elseif {$bottom eq "OUT{o}"} {
+        lappend opposite $group
+    } elseif {$bottom eq "TOP{s}"} {
+        lappend attenuation $group
+    } else {
+        set trims [linsert $trims 0 $group]
+    }
+}
+if {[llength $centre] > 1} {error "more than one group of a single unit"}
+
+# Rows of one half of a group, each entry: top, bottom, units, band
+proc group_rows {group half} {
+    global columns
+    lassign $group name count top bottom
+    set units [expr {$half eq "upper" ? ($count + 1) / 2 : $count / 2}]
+    set rows [expr {($units + $columns - 1) / $columns}]
+    set result {}
+    for {set r 0} {$r < $rows} {incr r} {
+        lappend result [list $top $bottom [expr {$units / $rows + ($r < $units % $rows)}] $top $name]
+    }
+    return $result
+}
+
+# One half-side from the centre row outward: T band (the opposite units inside the shunt),
+# a dummy row, feedback, a dummy row, level shift
+proc outward {half} {
+    global shunt opposite trims attenuation feedback level_shift
+    set shunt_rows {}
+    foreach group $shunt {lappend shunt_rows {*}[group_rows $group $half]}
+    set split [expr {[llength $shunt_rows] / 2}]
+    set rows [lrange $shunt_rows 0 [expr {$split - 1}]]
+    foreach group $opposite {lappend rows {*}[group_rows $group $half]}
+    lappend rows {*}[lrange $shunt_rows $split end]
+    foreach group [concat $trims $attenuation] {lappend rows {*}[group_rows $group $half]}
+    lappend rows dummy
+    foreach group $feedback {lappend rows {*}[group_rows $group $half]}
+    lappend rows dummy
+    foreach group $level_shift {lappend rows {*}[group_rows $group $half]}
+    return $rows
+}
+
+set half_rows [lreverse [outward lower]]
+if {[llength $centre]} {
+    lassign [lindex $centre 0] name count top bottom
+    lappend half_rows [list $top $bottom 1 $top $name]
+}
+lappend half_rows {*}[outward upper]
+
+# Whole array from the bottom: edge dummies, side N mirrored, seam dummies, side P, edge dummies
+proc sided {entry side} {
+    if {$entry eq "dummy"} {return dummy}
+    set other [expr {$side eq "P" ? "N" : "P"}]
+    set result {}
+    foreach value $entry {lappend result [string map [list "{s}" $side "{o}" $other] $value]}
+    return $result
+}
+set array_rows [list dummy]
+foreach entry [lreverse $half_rows] {lappend array_rows [sided $entry N]}
+lappend array_rows dummy
+foreach entry $half_rows {lappend array_rows [sided $entry P]}
+lappend array_rows dummy
+set seam [expr {[llength $half_rows] + 1}]
+puts "unit array: [llength $array_rows] rows of up to $columns units"
+
+# Array extent, local: x about the centre column, y about the seam row
+set run_half [expr {($columns - 1) / 2.0 * $pitch_x}]
+set xlim [expr {$run_half + $end_gap + $cap_half + $plate_margin}]
+set frame_x [expr {$xlim + 0.5}]
+set array_x [expr {$body_x + 3.0 + $frame_x}]
+set array_y [expr {$y_base + 3.0 + $seam * $pitch_y + $cap_half + $plate_margin + 0.5}]
+proc row_y {row} {
+    global array_y seam pitch_y
+    return [expr {$array_y + ($row - $seam) * $pitch_y}]
+}
+set exit_x [expr {$array_x - $frame_x - 1.5}]
+
+# Metal4 at x y down to metal2, which runs left to its trunk
+proc exit_m4 {net x y} {
+    rect m4 [expr {$x - 0.3}] [expr {$y - 0.2}] [expr {$x + 0.3}] [expr {$y + 0.2}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    exit_m2 $net $x $y
+}
+proc exit_m2 {net x y} {
+    global trunk_x
+    set tx [dict get $trunk_x $net]
+    rect m2 [expr {$tx - 0.3}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    stack24 $tx $y
+    reach $net $y
+}
+
+# Units, slabs, dummies and bottom plate exits, row by row
+set bands {}
+set band_count 0
+for {set row 0} {$row < [llength $array_rows]} {incr row} {
+    set entry [lindex $array_rows $row]
+    set y [row_y $row]
+    set x0 [expr {$array_x - $xlim}]
+    set x1 [expr {$array_x + $xlim}]
+    if {$entry eq "dummy"} {
+        rect m3 [expr {$x0 - 0.5}] [expr {$y - $cap_half - $plate_margin}] [expr {$x1 + 0.5}] [expr {$y + $cap_half + $plate_margin}]
+        set k [expr {int(floor(($xlim - $cap_half - $plate_margin) / $pitch_x))}]
+        for {set c [expr {-$k}]} {$c <= $k} {incr c} {
+            dummy_unit [expr {$array_x + $c * $pitch_x}] $y [expr {$c < 0 ? -1 : 1}]
+        }
+        continue
+    }
+    lassign $entry top bottom units band name
+    set first [expr {$array_x - ($units - 1) / 2.0 * $pitch_x}]
+    set last [expr {$array_x + ($units - 1) / 2.0 * $pitch_x}]
+    for {set c 0} {$c < $units} {incr c} {mim_unit [expr {$first + $c * $pitch_x}] $y}
+    set slab0 [expr {$first - $cap_half - $plate_margin - 0.5}]
+    set slab1 [expr {$last + $cap_half + $plate_margin + 0.5}]
+    rect m3 $slab0 [expr {$y - $cap_half - $plate_margin}] $slab1 [expr {$y + $cap_half + $plate_margin}]
+    if {$units > 1} {rect m4 $first [expr {$y - 0.2}] $last [expr {$y + 0.2}]}
+
+    # Dummies at both ends on their own grounded plates, which reach the frame
+    foreach direction {-1 1} start [list $first $last] edge [list $x0 $x1] {
+        set x [expr {$start + $direction * $end_gap}]
+        set inner {}
+        while {abs($x - $array_x) + $cap_half + $plate_margin <= $xlim + 1e-6} {
+            dummy_unit $x $y $direction
+            if {$inner eq ""} {set inner $x}
+            set x [expr {$x + $direction * $pitch_x}]
+        }
+        if {$inner ne ""} {
+            set near [expr {$inner - $direction * ($cap_half + $plate_margin)}]
+            rect m3 $near [expr {$y - $cap_half - $plate_margin}] [expr {$edge + $direction * 0.5}] [expr {$y + $cap_half + $plate_margin}]
         }
     }
-    incr index
-}
-set grid [list {}]
-foreach entry [lreverse $below] {lappend grid [linsert $entry end below]}
-foreach entry $above {lappend grid [linsert $entry end above]}
-lappend grid {}
-set grid_rows [llength $grid]
-puts "unit array: [expr {$columns + 2}] columns, $grid_rows rows"
 
-set array_x [expr {$body_x - $plate_x0 + 1.0}]
-set array_y [expr {$y_base + 2.0 - $plate_y0}]
+    # Bottom plate exit on metal2 under the dummies
+    set vx [expr {$first - $cap_half - 0.39}]
+    rect via2 [expr {$vx - 0.14}] [expr {$y - 0.14}] [expr {$vx + 0.14}] [expr {$y + 0.14}]
+    exit_m2 $bottom $vx $y
 
-# Which columns of each row hold units
-set filled {}
-foreach entry $grid {
-    set cols {}
-    if {[llength $entry]} {
-        lassign $entry net_top net_bottom units label half
-        set start [expr {$half eq "above" ? ($columns - $units) / 2 : ($columns - $units + 1) / 2}]
-        for {set c 1} {$c <= $units} {incr c} {lappend cols [expr {$start + $c}]}
-    }
-    lappend filled $cols
+    set previous [lindex $array_rows [expr {$row - 1}]]
+    if {$previous eq "dummy" || [lindex $previous 0] ne $top} {incr band_count}
+    dict lappend bands "$top [expr {$row < $seam ? "N" : "P"}] $band_count" [list $row $y $first]
 }
 
-set strap_y0 [expr {$bottom_y1 + 0.32}]
-for {set row 0} {$row < $grid_rows} {incr row} {
-    set cols [lindex $filled $row]
-    set oy [expr {$array_y + $row * $pitch_y}]
-    for {set c 0} {$c <= $columns + 1} {incr c} {
-        set ox [expr {$array_x + $c * $pitch_x}]
-        getcell [dict get $unit name] child 0 0 parent [i $ox] [i $oy]
-        if {$c in $cols} continue
-
-        # Dummy: plates shorted on metal4, bottom plate joined to its dummy neighbours
-        rect m4 [expr {$ox + $top_x1 - 0.1}] [expr {$oy - 0.4}] [expr {$ox + $bottom_x0 + 0.1}] [expr {$oy + 0.4}]
-        if {$c <= $columns && ($c + 1) ni $cols} {
-            rect m3 [expr {$ox + $plate_x1}] [expr {$oy + $plate_y0}] [expr {$ox + $pitch_x + $plate_x0}] [expr {$oy + $plate_y1}]
-        }
+# Top plates: a strap along each row, a jumper at the centre column through a band's rows,
+# and one exit on metal4 in the gap on the seam side of the band's row nearest the seam
+dict for {key members} $bands {
+    set net [lindex $key 0]
+    set ys {}
+    foreach member $members {lappend ys [lindex $member 1]}
+    set ys [lsort -real $ys]
+    if {[llength $ys] > 1} {
+        rect m4 [expr {$array_x - 0.2}] [lindex $ys 0] [expr {$array_x + 0.2}] [lindex $ys end]
     }
-    if {![llength $cols]} continue
-
-    # Units: bottom plates joined on metal3, top plates on a metal4 strap above the row
-    lassign [lindex $grid $row] net_top net_bottom
-    set first [expr {$array_x + [lindex $cols 0] * $pitch_x}]
-    set last [expr {$array_x + [lindex $cols end] * $pitch_x}]
-    rect m3 [expr {$first + $plate_x0}] [expr {$oy + $plate_y0}] [expr {$last + $plate_x1}] [expr {$oy + $plate_y1}]
-    foreach c $cols {
-        set ox [expr {$array_x + $c * $pitch_x}]
-        rect m4 [expr {$ox + $top_x0}] [expr {$oy + $top_y1 - 0.1}] [expr {$ox + $top_x1}] [expr {$oy + $strap_y0 + 0.4}]
-    }
-    rect m4 [expr {$first + $top_x0}] [expr {$oy + $strap_y0}] [expr {$last + $top_x1}] [expr {$oy + $strap_y0 + 0.4}]
-
-    # Top plate escape: the strap runs on over the dummies and the frame, then crosses the trunks on metal3
-    set hop [expr {$body_x - 1.0}]
-    set y [expr {$oy + $strap_y0 + 0.2}]
-    rect m4 [expr {$hop - 0.3}] [expr {$y - 0.2}] [expr {$first + $top_x0}] [expr {$y + 0.2}]
-    rect via3 [expr {$hop - 0.2}] [expr {$y - 0.16}] [expr {$hop + 0.2}] [expr {$y + 0.16}]
-    set tx [dict get $trunk_x $net_top]
-    rect m3 [expr {$tx - 0.35}] [expr {$y - 0.23}] [expr {$hop + 0.35}] [expr {$y + 0.23}]
-    rect via3 [expr {$tx - 0.2}] [expr {$y - 0.16}] [expr {$tx + 0.2}] [expr {$y + 0.16}]
-    reach $net_top $y
-
-    # Bottom plate escape on metal2 to its trunk
-    set bx [expr {$first + $plate_x0}]
-    rect m3 [expr {$bx - 0.75}] [expr {$oy - 0.3}] [expr {$bx + 0.05}] [expr {$oy + 0.3}]
-    rect via2 [expr {$bx - 0.7}] [expr {$oy - 0.2}] [expr {$bx - 0.3}] [expr {$oy + 0.2}]
-    set tx [dict get $trunk_x $net_bottom]
-    rect m2 [expr {$tx - 0.3}] [expr {$oy - 0.25}] [expr {$bx - 0.25}] [expr {$oy + 0.25}]
-    stack24 $tx $oy
-    reach $net_bottom $oy
+    set side [lindex $key 1]
+    set member [lindex [lsort -real -index 1 $members] [expr {$side eq "P" ? 0 : "end"}]]
+    lassign $member row y first
+    if {[llength $ys] > 1} {set first $array_x}
+    set gap [expr {$y + ($side eq "P" ? -0.5 : 0.5) * $pitch_y}]
+    rect m4 [expr {$first - 0.2}] [expr {min($y, $gap) - 0.2}] [expr {$first + 0.2}] [expr {max($y, $gap) + 0.2}]
+    rect m4 [expr {$exit_x - 0.3}] [expr {$gap - 0.2}] [expr {$first + 0.2}] [expr {$gap + 0.2}]
+    exit_m4 $net $exit_x $gap
 }
 
-# Frame of dummy bottom plates, substrate ring under it, both on VSS
-set fx0 [expr {$array_x + $plate_x0 - 0.5}]
-set fy0 [expr {$array_y + $plate_y0 - 0.5}]
-set fx1 [expr {$array_x + ($columns + 1) * $pitch_x + $plate_x1 + 0.5}]
-set fy1 [expr {$array_y + ($grid_rows - 1) * $pitch_y + $plate_y1 + 0.5}]
+# Frame on VSS around the array, substrate ring under it
+set fx0 [expr {$array_x - $frame_x}]
+set fx1 [expr {$array_x + $frame_x}]
+set fy0 [expr {[row_y 0] - $cap_half - $plate_margin - 0.5}]
+set fy1 [expr {[row_y [expr {[llength $array_rows] - 1}]] + $cap_half + $plate_margin + 0.5}]
 foreach {x0 y0 x1 y1} [list $fx0 $fy0 $fx0 $fy1 $fx1 $fy0 $fx1 $fy1 $fx0 $fy0 $fx1 $fy0 $fx0 $fy1 $fx1 $fy1] {
     rect m3 [expr {$x0 - 0.5}] [expr {$y0 - 0.5}] [expr {$x1 + 0.5}] [expr {$y1 + 0.5}]
 }
@@ -855,15 +965,6 @@ set tx [dict get $trunk_x VSS]
 rect m3 [expr {$tx - 0.5}] [expr {$fy0 - 0.5}] $fx0 [expr {$fy0 + 0.5}]
 rect via3 [expr {$tx - 0.6}] [expr {$fy0 - 0.3}] [expr {$tx + 0.6}] [expr {$fy0 + 0.3}]
 reach VSS $fy0
-
-# Grounded shields between the array rows and between their escapes
-for {set row 0} {$row < $grid_rows - 1} {incr row} {
-    set y [expr {$array_y + $row * $pitch_y + $strap_y0 + 0.84}]
-    rect m4 [expr {$body_x - 0.5}] $y [expr {$fx1 + 0.5}] [expr {$y + 0.4}]
-    foreach x [list $fx0 $fx1] {
-        rect via3 [expr {$x - 0.2}] [expr {$y + 0.04}] [expr {$x + 0.2}] [expr {$y + 0.36}]
-    }
-}
 
 # Trunks, labelled with their nets
 set y_top 0.0
@@ -880,15 +981,6 @@ foreach net $trunk_nets {
     rect m4 [expr {$x - $half}] [expr {$low - 0.8}] [expr {$x + $half}] [expr {$high + 0.8}]
     name_net $net m4 [expr {$x - $half}] [expr {$low - 0.8}] [expr {$x + $half}] [expr {$low - 0.2}]
 }
-
-# Trunk shields, tied to VSS by a metal3 bus below the rows
-foreach x $shields {
-    rect m4 [expr {$x - 0.15}] -2.3 [expr {$x + 0.15}] $y_top
-    rect m4 [expr {$x - 0.25}] -2.3 [expr {$x + 0.25}] -1.7
-    rect via3 [expr {$x - 0.2}] -2.2 [expr {$x + 0.2}] -1.8
-}
-rect m3 [expr {[dict get $trunk_x VSS] - 0.5}] -2.3 [expr {[lindex $shields end] + 0.3}] -1.7
-rect via3 [expr {[dict get $trunk_x VSS] - 0.5}] -2.2 [expr {[dict get $trunk_x VSS] + 0.5}] -1.8
 
 # Write the layout
 select top cell
