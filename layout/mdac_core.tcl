@@ -389,8 +389,8 @@ foreach kind {n p} {
     }
 }
 
-# Rows from the bottom: bias, its resistors, switches, CMFB capacitors and the amplifier,
-# so that the nets of the array reach their trunks soon
+# Rows from the bottom: bias, its resistors, CMFB capacitors, the amplifier and the switches,
+# so that the switched nets of the array reach their trunks soon
 set rows $bias_rows
 
 # Resistors as straight segments of at most 20 um in series, joined through the channels
@@ -410,7 +410,6 @@ foreach device $resistors {
     }
 }
 if {[llength $current]} {lappend rows [list r $current]}
-lappend rows {*}$switch_rows
 
 set current {}
 foreach device $mims {
@@ -419,7 +418,7 @@ foreach device $mims {
     lappend current [dict create kind mim cell $cell device [dict get $device name] top $top bottom $bottom]
 }
 if {[llength $current]} {lappend rows [list m $current]}
-lappend rows {*}$amplifier_rows
+lappend rows {*}$amplifier_rows {*}$switch_rows
 
 # Start the top cell
 load mdac_core
