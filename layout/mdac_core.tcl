@@ -554,25 +554,67 @@ set trunk_nets {VSS VDD}
 foreach net [lsort -command {apply {{a b} {expr {[trunk_rank $a] - [trunk_rank $b]}}}} $device_nets] {
     lappend trunk_nets $net
 }
-set rest [lsearch -all -inline -not -exact [lrange $array_nets 1 end] VCM]
-foreach net [lsort -command {apply {{a b} {expr {[trunk_rank $b] - [trunk_rank $a]}}}} [lsearch -all -inline $rest *N]] {
-    lappend trunk_nets $net
-}
-lappend trunk_nets VCM
-foreach net [lsort -command {apply {{a b} {expr {[trunk_rank $a] - [trunk_rank $b]}}}} [lsearch -all -inline $rest *P]] {
-    lappend trunk_nets $net
-}
 
-# No shields between trunks: a wider space does the same for less load.
+# Array trunks of one side outward from VCM: the summing node, the trim bits, the trim node
+# between the two largest bits, then the level shift node and the output. The trim node must
+# not run beside the summing node, where it would add to the attenuation capacitor, nor beside
+# VCM or an output.
+proc side_trunks {side} {
+    global groups
+    set other [expr {$side eq "P" ? "N" : "P"}]
+    set map [list "{s}" $side "{o}" $other]
+    set summing {}
+    set output {}
+    set node {}
+    foreach group $groups {
+        lassign $group name count top bottom
+        set top [string map $map $top]
+        set bottom [string map $map $bottom]
+        if {[string match TOP* $top]} {lassign [list $top $bottom] summing output}
+        if {$bottom eq "VCM"} {set node $top}
+    }
+    set bits {}
+    set rest {}
+    foreach group $groups {
+        lassign $group name count top bottom
+        set top [string map $map $top]
+        set bottom [string map $map $bottom]
+        foreach net [list $top $bottom] {
+            if {![string match *$side $net] || $net in [list $summing $output $node]} continue
+            if {$top eq $node} {
+                lappend bits [list $net $count]
+            } elseif {$net ni $rest} {
+                lappend rest $net
+            }
+        }
+    }
+    set order [list $summing]
+    set bits [lsort -integer -index 1 $bits]
+    foreach bit [lrange $bits 0 end-1] {lappend order [lindex $bit 0]}
+    lappend order $node [lindex $bits end 0] {*}$rest $output
+    return $order
+}
+lappend trunk_nets {*}[lreverse [side_trunks N]] VCM {*}[side_trunks P]
+
+# No shields between trunks: a wider space does the same for less load. A summing node trunk
+# keeps the side halo of the extraction (8 um) clear towards every trunk but VCM, because any
+# signal beside it acts on the gain like a unit capacitor.
+set summing_gap 8.5
 set trunk_x [dict create]
 set trunk_w [dict create]
 set cursor 0.0
+set previous {}
 foreach net $trunk_nets {
     set width [expr {$net in {VSS VDD} ? 2.0 : 0.6}]
-    set cursor [expr {$cursor + 1.0}]
+    set gap 1.0
+    foreach {a b} [list $previous $net $net $previous] {
+        if {[string match TOP* $a] && $b ne "VCM"} {set gap $summing_gap}
+    }
+    set cursor [expr {$cursor + $gap}]
     dict set trunk_x $net [expr {$cursor + $width / 2.0}]
     dict set trunk_w $net $width
     set cursor [expr {$cursor + $width}]
+    set previous $net
 }
 set body_x [expr {$cursor + 2.0}]
 puts "[llength $trunk_nets] trunks, devices from x = $body_x um"
