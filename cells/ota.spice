@@ -23,8 +23,8 @@ XM7 SN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=1 nf=6 ad=10.2 as=10.2 pd=37.0
 XM8 SP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=1 nf=6 ad=10.2 as=10.2 pd=37.0 ps=37.0 $ five fingers of the 8 um bias diode
 
 * common-mode controlled loads
-XM9 SN CMC VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=1 nf=2 ad=2.61 as=2.61 pd=9.87 ps=9.87 $ small gate area keeps the CMFB divider near 0.5
-XM10 SP CMC VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=1 nf=2 ad=2.61 as=2.61 pd=9.87 ps=9.87 $ five fingers of the 2 um bias diode
+XM9 SN CMC VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=3.48 as=3.48 pd=12.9 ps=12.9 $ small gate area keeps the CMFB divider near 0.5
+XM10 SP CMC VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=3.48 as=3.48 pd=12.9 ps=12.9 $ five fingers of the 2 um bias diode
 
 * wiring
 CWN DN VSS 5f

@@ -115,7 +115,7 @@ def main():
     deck = mdac.deck(conversions, setup.header_text(), setup.cells_text("sky130_fd_sc_hd__buf_2"), "headroom",
                      comparator=True)
     vectors = [vector(path, model, parameter) for path, model, *_ in devices for parameter in PARAMETERS]
-    control = [".control", "save v(outp) v(outn) " + " ".join(vectors),
+    control = [".control", "save v(outp) v(outn) v(xmdac.oap) v(xmdac.oan) " + " ".join(vectors),
                f"tran 1n {mdac.START + len(conversions) * mdac.PERIOD:.6g}"]
     for index in range(len(conversions)):
         read = mdac.START + index * mdac.PERIOD + mdac.LEVEL_SHIFT - 1e-9
@@ -124,13 +124,16 @@ def main():
                 control.append(f"meas tran {parameter}_{number}_{index} find {vector(path, model, parameter)} at={read:.6g}")
         control.append(f"meas tran outp_{index} find v(outp) at={read:.6g}")
         control.append(f"meas tran outn_{index} find v(outn) at={read:.6g}")
+        control.append(f"meas tran oap_{index} find v(xmdac.oap) at={read:.6g}")
+        control.append(f"meas tran oan_{index} find v(xmdac.oan) at={read:.6g}")
     control.append(".endc")
     found = spice.values(spice.run(deck.replace("\n.end\n", "\n" + "\n".join(control) + "\n.end\n"), setup.folder, "headroom"))
 
     readings = []
     for index in range(len(conversions)):
         output = found[f"outp_{index}"] - found[f"outn_{index}"]
-        print(f"residue {output:+.4f} V at the end of the estimate phase", flush=True)
+        common = (found[f"oap_{index}"] + found[f"oan_{index}"]) / 2
+        print(f"residue {output:+.4f} V at the end of the estimate phase, OTA output common mode {common:.3f} V", flush=True)
         for number, (path, *_) in enumerate(devices):
             vds, vdsat = found[f"vds_{number}_{index}"], found[f"vdsat_{number}_{index}"]
             readings.append((f"{path} at {output:+.2f} V", vds, vdsat))
