@@ -1,9 +1,13 @@
-"""Trim bench: reach of the gain trim and the tester's search"""
+"""Trim bench: reach and steps of the gain trim, and the tester's search"""
+
+import math
 
 from . import mdac, spice, trim
 
 SWING = 0.0125
 CODE = 16
+RELTOL = 1e-4
+BIT_CODES = [0] + [1 << bit for bit in range(trim.BITS)]
 
 
 def conversions():
@@ -25,31 +29,57 @@ def gain_meter(stage):
 
 def tester_search(stage, log=print):
     """Run the search, and return the code, its gain error and every error measured."""
+    stage.set_tolerance(RELTOL)
     return trim.search(gain_meter(stage), log=log)
+
+
+def predicted_errors(measured, gain=mdac.GAIN):
+    """Gain error at every code from those at code 0 and at each bit alone.
+
+    The trim bits add their capacitors to the feedback through node T, so the
+    inverse of the gain is a sum of one term a bit.
+    """
+    missing = [code for code in BIT_CODES if code not in measured]
+    if missing:
+        raise ValueError(f"no gain error at trim code {missing[0]}")
+    if not all(math.isfinite(measured[code]) and measured[code] > -1 for code in BIT_CODES):
+        raise ValueError("a gain error is not a number")
+    inverse = {code: 1 / (gain * (1 + measured[code])) for code in BIT_CODES}
+    weights = [inverse[1 << bit] - inverse[0] for bit in range(trim.BITS)]
+    result = {}
+    for code in range(1 << trim.BITS):
+        total = inverse[0] + sum(weight for bit, weight in enumerate(weights) if code >> bit & 1)
+        result[code] = 1 / (gain * total) - 1
+    return result
 
 
 def main():
     setup = spice.Setup()
     print(f"trim bench at {setup.corner}, sample {setup.seed or 'nominal'}", flush=True)
     with mdac.Stage(setup, conversions(), "trim") as stage:
+        stage.set_tolerance(RELTOL)
         measure = gain_meter(stage)
 
-        # Take the reach at the corners; a mismatch sample only serves the search
-        known, reach = {}, None
+        # Reach and every step at the corners; a mismatch sample only serves the search
+        known = {}
         if not setup.seed:
-            known = {code: measure(code) for code in (0, 31)}
-            for code, error in known.items():
-                print(f"trim code {code:2d}: gain {mdac.GAIN * (1 + error):.4f}", flush=True)
-            reach = trim.span(mdac.GAIN * (1 + known[0]), mdac.GAIN * (1 + known[31]))
+            for code in BIT_CODES + [31]:
+                known[code] = measure(code)
+                print(f"trim code {code:2d}: gain {mdac.GAIN * (1 + known[code]):.5f}", flush=True)
+            predicted = predicted_errors(known)
+            for code in range(1, 1 << trim.BITS):
+                step = 100 * (predicted[code - 1] - predicted[code])
+                print(f"trim code {code:2d}: gain {mdac.GAIN * (1 + predicted[code]):.5f} from the bit weights,"
+                      f" step {step:.4f} %", flush=True)
+            print(f"code 31 from the bit weights {mdac.GAIN * (1 + predicted[31]):.5f},"
+                  f" measured {mdac.GAIN * (1 + known[31]):.5f}", flush=True)
+            print(f"gain_low = {mdac.GAIN * (1 + known[31]):.6g}")
+            print(f"gain_high = {mdac.GAIN * (1 + known[0]):.6g}")
+            print(f"span_pct = {100 * trim.span(mdac.GAIN * (1 + known[0]), mdac.GAIN * (1 + known[31])):.4f}")
+            print(f"step_max_pct = {100 * trim.largest_step(predicted):.4f}")
 
-        code, error, seen = trim.search(measure, log=lambda line: print(line, flush=True), known=known)
-    neighbours = [other for other in (code - 1, code + 1) if other in seen]
-    step = max(abs(seen[code] - seen[other]) for other in neighbours) if neighbours else float("nan")
+        code, error, _ = trim.search(measure, log=lambda line: print(line, flush=True), known=known)
     print(f"trim_code = {code}")
-    print(f"gain_mid = {mdac.GAIN * (1 + seen[16]):.6g}")
-    if reach is not None:
-        print(f"span_pct = {100 * reach:.4f}")
-    print(f"step_pct = {100 * step:.4f}")
     print(f"gain_error_pct = {100 * abs(error):.4f}")
 
 
