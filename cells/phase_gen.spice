@@ -4,8 +4,8 @@
 * Keep the kit cells' finger widths and scale with m, because the ss models
 * reject the short-channel nfet bin from 3 um to 5 um.
 .subckt phase_driver A Y VDD VSS
-XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=6
-XP Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=12
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=6 ad=0.19 as=0.19 pd=1.88 ps=1.88 ; kit inv_1 n finger
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; kit inv_1 p finger, twice the n count for the weaker holes
 .ends phase_driver
 
 .subckt phase_gen C_SMP_I C_TOP_I F_SMP_I F_TOP_I M_HOLD_I M_EST_I M_LS_I

@@ -11,11 +11,14 @@ CODE_SET = 55e-9
 ESTIMATE = 125e-9
 LEVEL_SHIFT = 200e-9
 READ = 249e-9
+FINE_SET = 20e-9
+FINE_RESET = 125e-9
 EDGE = 0.1e-9
 STROBE = 20e-9
 COARSE_LSB = 1 / 32
 GAIN = 16
 FINE_FULL_SCALE = 1.0
+FINE_LSB = FINE_FULL_SCALE / 64
 
 CONTROLS = ["c_smp", "c_top", "m_hold", "m_est", "m_ls", "f_smp", "f_top"]
 
@@ -30,6 +33,14 @@ def coarse_bits(code):
 def ideal_residue(vin, code):
     """Differential MDAC output of an ideal stage."""
     return GAIN * (vin - (code - 15.5) * COARSE_LSB)
+
+
+def fine_bits(residue):
+    """UP4..UP0 that the fine SAR leaves on its caps after converting a residue; DN is the complement."""
+    if not math.isfinite(residue):
+        raise ValueError(f"residue {residue} is not a number")
+    code = min(max(math.floor(residue / FINE_LSB) + 32, 0), 63)
+    return [(code >> bit) & 1 for bit in (5, 4, 3, 2, 1)]
 
 
 def _pwl(points, edge=EDGE, vdd_name="vdd"):
@@ -53,7 +64,7 @@ def _phase_levels(count):
         start = START + index * PERIOD
         for name, high, low in (("c_smp", 0, TRACK), ("c_top", 0, TRACK), ("m_hold", 0, ESTIMATE),
                                 ("m_est", ESTIMATE, LEVEL_SHIFT), ("m_ls", LEVEL_SHIFT, PERIOD),
-                                ("f_smp", ESTIMATE, PERIOD), ("f_top", ESTIMATE, PERIOD)):
+                                ("f_smp", ESTIMATE, PERIOD), ("f_top", FINE_RESET, PERIOD)):
             steps[name] += [(start + high, 1), (start + low, 0)]
     # Start with every top plate on VCM, so that the operating point has no floating node
     for name in ("c_smp", "c_top", "m_hold"):
@@ -69,8 +80,10 @@ def deck(conversions, header, cells, title, comparator=False, code_set=CODE_SET)
     """The chain with sources that amplify each (vin, coarse code) in turn. Trim sources start at code 0.
 
     A vin of None leaves the input on DC sources (VIP, VIN) for the caller to alter; a code of None
-    leaves every cap on VCM. With the comparator, EN is strobed 5 ns after each sampling instant, so a
-    first decision on the bare sample needs the code set after the strobe (code_set).
+    leaves every cap on VCM. The coarse comparator always loads the summing nodes and rests in reset.
+    With comparator set, its EN is strobed 5 ns after each sampling instant, so a first decision on
+    the bare sample needs the code set after the strobe (code_set). The fine caps take the code of the
+    ideal residue that they sampled, or mid code where that residue is not known.
     """
     count = len(conversions)
     lines = [f"* {title}", header, cells]
@@ -106,6 +119,17 @@ def deck(conversions, header, cells, title, comparator=False, code_set=CODE_SET)
             down += [(start, 0), (start + code_set, 0 if level is None else 1 - level)]
         lines += [f"Vup{bit} up{bit}_s 0 {_pwl(up)}", f"XBup{bit} up{bit}_s vss vss vdd vdd up{bit} sky130_fd_sc_hd__buf_2",
                   f"Vdn{bit} dn{bit}_s 0 {_pwl(down)}", f"XBdn{bit} dn{bit}_s vss vss vdd vdd dn{bit} sky130_fd_sc_hd__buf_2"]
+    for bit in range(5):
+        up, down = [(0, 0)], [(0, 0)]
+        for index in range(count):
+            start = START + index * PERIOD
+            vin, code = conversions[index - 1] if index else (None, None)
+            residue = 0.0 if vin is None or code is None else ideal_residue(vin, code)
+            level = fine_bits(residue)[4 - bit]
+            up += [(start + FINE_SET, level), (start + FINE_RESET, 0)]
+            down += [(start + FINE_SET, 1 - level), (start + FINE_RESET, 0)]
+        lines += [f"Vfup{bit} fup{bit}_s 0 {_pwl(up)}", f"XBfup{bit} fup{bit}_s vss vss vdd vdd fup{bit} sky130_fd_sc_hd__buf_2",
+                  f"Vfdn{bit} fdn{bit}_s 0 {_pwl(down)}", f"XBfdn{bit} fdn{bit}_s vss vss vdd vdd fdn{bit} sky130_fd_sc_hd__buf_2"]
     lines += [f"Vtrim{bit} trim{bit} 0 0" for bit in range(5)]
 
     # Blocks under test
@@ -116,18 +140,19 @@ def deck(conversions, header, cells, title, comparator=False, code_set=CODE_SET)
         "XMDAC topp topn outp outn vcm hold hold_b est est_b ls ls_b nls nls_b amp amp_b"
         " t4 t3 t2 t1 t0 t4_b t3_b t2_b t1_b t0_b ibn ibnc ibp ibpc vdd vss mdac_core",
         "XBIAS ibn ibnc ibp ibpc vdd vss bias",
-        "XFDAC ftopp ftopn outp outn refp refn vcm f_smp_o f_top_o vss vss vss vss vss vss vss vss vss vss vdd vss cdac_fine",
+        "XFDAC ftopp ftopn outp outn refp refn vcm f_smp_o f_top_o fup4 fup3 fup2 fup1 fup0 fdn4 fdn3 fdn2 fdn1 fdn0"
+        " vdd vss cdac_fine",
+        "XCCMP topn topp c_en cout coutn crdy vdd vss comparator",
         "CWOP outp vss 20f", "CWON outn vss 20f",
     ]
+    strobe = [(0, 0)]
     if comparator:
-        strobe = [(0, 0)]
         for index in range(count):
             start = START + index * PERIOD + TRACK + 5e-9
             strobe += [(start, 1), (start + STROBE, 0)]
         # Tighten the tolerance, since a trip point rests on a millivolt difference in the preamplifier
         lines.append(".options reltol=1e-4")
-        lines += [f"Vcen c_en_s 0 {_pwl(strobe)}", "XBcen c_en_s vss vss vdd vdd c_en sky130_fd_sc_hd__buf_2",
-                  "XCCMP topn topp c_en cout coutn crdy vdd vss comparator"]
+    lines += [f"Vcen c_en_s 0 {_pwl(strobe)}", "XBcen c_en_s vss vss vdd vdd c_en sky130_fd_sc_hd__buf_2"]
     lines.append(".end")
     return "\n".join(lines) + "\n"
 

@@ -54,6 +54,49 @@ def test_residue_refuses_a_falling_or_missing_output():
         residue.line_error_pct(levels, [math.nan] * len(levels))
 
 
+def test_residue_memory_known_answer():
+    assert residue.memory_pct((0.45, -0.45), (0.0011, -0.0011)) == pytest.approx(100 * 0.0022 / 0.9)
+    assert residue.memory_pct((0.45, -0.45), (0.0, 0.0)) == 0
+    assert residue.memory_pct((0.45, -0.45), (-0.0011, 0.0011)) == pytest.approx(-100 * 0.0022 / 0.9)
+
+
+def test_residue_memory_in_both_orders():
+    # Unequal residues and outputs, so that a swapped pair or a dropped term changes the answer
+    forward = residue.memory_pct((0.44, -0.46), (0.0012, -0.0006))
+    backward = residue.memory_pct((-0.46, 0.44), (-0.0006, 0.0012))
+    assert forward == pytest.approx(0.2)
+    assert backward == pytest.approx(0.2)
+    assert residue.memory_pct((0.44, -0.46), (-0.0006, 0.0012)) == pytest.approx(-0.2)
+
+
+@pytest.mark.parametrize("previous, outputs", [((0.45, None), (0.001, 0.0)), ((0.45, -0.45), (math.nan, 0.0)),
+                                               ((math.inf, -0.45), (0.001, 0.0)), ((0.45, -0.45), (0.001, -math.inf)),
+                                               ((0.45, -0.45), (0.001,)), ((0.3, 0.3), (0.001, 0.0))])
+def test_residue_memory_refuses_a_missing_or_odd_value(previous, outputs):
+    with pytest.raises(ValueError):
+        residue.memory_pct(previous, outputs)
+
+
+def test_residue_inputs_each_follow_a_distant_residue():
+    plan = residue.conversions()
+    assert sorted(residue.ORDER) == list(range(residue.POINTS))
+    assert sorted(level for level, _ in plan[len(residue.memory_inputs()):]) == residue.inputs()
+    outputs = [mdac.ideal_residue(level, code) for level, code in plan]
+    assert min(abs(after - before) for before, after in zip(outputs, outputs[1:])) > 0.4
+    assert outputs[0] > 0.4 and outputs[2] < -0.4 and outputs[1] == outputs[3]
+
+
+def test_fine_bits_follow_the_residue():
+    assert mdac.fine_bits(0.0) == [1, 0, 0, 0, 0]
+    assert mdac.fine_bits(-mdac.FINE_LSB / 2) == [0, 1, 1, 1, 1]
+    assert mdac.fine_bits(0.25) == [1, 1, 0, 0, 0]
+    assert mdac.fine_bits(-0.25) == [0, 1, 0, 0, 0]
+    assert mdac.fine_bits(2.0) == [1, 1, 1, 1, 1]
+    assert mdac.fine_bits(-2.0) == [0, 0, 0, 0, 0]
+    with pytest.raises(ValueError):
+        mdac.fine_bits(math.nan)
+
+
 @pytest.mark.parametrize("trip", [-0.0093, 0.0, 0.0071])
 def test_trip_point_bisection(trip):
     found = redundancy.trip_point(lambda vin: int(vin > trip))
