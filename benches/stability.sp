@@ -20,8 +20,13 @@ VHI hi 0 {vdd}
 VLO lo 0 0
 XCDAC topp topn vinp vinn vrefp vrefn vcm lo lo hi lo lo lo lo lo hi hi hi hi vdd 0 cdac_coarse
 
-* Fine CDAC tracking the MDAC output
+* Coarse comparator on the summing nodes, held in reset
+XCCMP topn topp lo cout coutn crdy vdd 0 comparator
+
+* Fine CDAC tracking the MDAC output, and the output routing of the converter top
 XFINE ftopp ftopn outp outn vrefp vrefn vcm hi hi lo lo lo lo lo lo lo lo lo lo vdd 0 cdac_fine
+CWOP outp 0 20f
+CWON outn 0 20f
 
 * Phase levels: each select source is set to 0 or 1 per run by the control block
 VSHOLD shold 0 0
@@ -44,27 +49,33 @@ EAMPB amp_b 0 vdd amp 1
 XMDAC topp topn outp outn vcm hold hold_b est est_b ls ls_b nls nls_b amp amp_b
 + hi lo lo lo lo lo hi hi hi hi ibn ibnc ibp ibpc vdd 0 mdac_core
 
+* Probe gate, the same devices as the MDAC's own transmission gates
+.subckt probe_tg A B G GB VDD VSS wn=1 wp=2
+XN A G B VSS sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+XP A GB B VDD sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+.ends probe_tg
+
 * Loop probes
-* The loop is cut where the probed switch sits. That switch is held open and an identical
-* gate, held closed, carries the loop through the probe. Only one probed path is closed a run.
+* The loop is cut where the probed switch sits. That switch is held open and a gate of its
+* size, held closed, carries the loop through the probe. Only one probed path is closed a run.
 VPEP xep xmdac.oap dc 0 ac 0
 VPEN xen xmdac.oan dc 0 ac 0
 IPEP 0 xep dc 0 ac 0
 IPEN 0 xen dc 0 ac 0
-XCEP xep outp ge geb vdd 0 mdac_tg wn=4 wp=8
-XCEN xen outn ge geb vdd 0 mdac_tg wn=4 wp=8
+XCEP xep outp ge geb vdd 0 probe_tg wn=4 wp=8
+XCEN xen outn ge geb vdd 0 probe_tg wn=4 wp=8
 VPLP xlp xmdac.oap dc 0 ac 0
 VPLN xln xmdac.oan dc 0 ac 0
 IPLP 0 xlp dc 0 ac 0
 IPLN 0 xln dc 0 ac 0
-XCLP xlp xmdac.lsp gl glb vdd 0 mdac_tg wn=4 wp=8
-XCLN xln xmdac.lsn gl glb vdd 0 mdac_tg wn=4 wp=8
+XCLP xlp xmdac.lsp gl glb vdd 0 probe_tg wn=4 wp=8
+XCLN xln xmdac.lsn gl glb vdd 0 probe_tg wn=4 wp=8
 VPCP xcp xmdac.oap dc 0 ac 0
 VPCN xcn xmdac.oan dc 0 ac 0
 IPCP 0 xcp dc 0 ac 0
 IPCN 0 xcn dc 0 ac 0
-XCCP xcp xmdac.ctp gc gcb vdd 0 mdac_tg wn=1 wp=2
-XCCN xcn xmdac.ctn gc gcb vdd 0 mdac_tg wn=1 wp=2
+XCCP xcp xmdac.ctp gc gcb vdd 0 probe_tg wn=1 wp=2
+XCCN xcn xmdac.ctn gc gcb vdd 0 probe_tg wn=1 wp=2
 VSGE sge 0 0
 VSGL sgl 0 0
 VSGC sgc 0 0
