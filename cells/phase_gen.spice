@@ -20,9 +20,14 @@ XP Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=12 ad=0.29 as=0.29 pd=2.
 * edge that breaks passes undelayed. Delays below are at tt and about 1.8 times
 * longer at ss_cold.
 
-* Top plates, undelayed
+* Coarse top plates, undelayed
 xctop C_TOP_I VSS VSS VDD VDD C_TOP sky130_fd_sc_hd__buf_1
-xftop F_TOP_I VSS VSS VDD VDD F_TOP sky130_fd_sc_hd__buf_1
+
+* Fine top plates, rising 1 ns after the fine bits clear and falling undelayed
+xft1 F_TOP_I VSS VSS VDD VDD ft_slow sky130_fd_sc_hd__inv_1
+xcft ft_slow VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xft2 ft_slow VSS VSS VDD VDD ft_late sky130_fd_sc_hd__inv_1
+xftop F_TOP_I ft_late VSS VSS VDD VDD F_TOP sky130_fd_sc_hd__and2_1
 
 * Coarse sampling, 1.8 ns behind the falling top plate and 1 ns behind the
 * rising one

@@ -38,14 +38,14 @@ module sar_ctrl (
   end
 
   // Decode the next cycle into registers so that no phase line glitches
-  logic coarse_track_early, coarse_window_early, fine_window_early;
+  logic coarse_track_early, coarse_window_early, fine_reset_early;
   logic fine_track, mdac_hold, mdac_estimate, mdac_shift;
 
   always_ff @(posedge CLK or negedge RST_N) begin
     if (!RST_N) begin
       coarse_track_early  <= 1'b0;
       coarse_window_early <= 1'b0;
-      fine_window_early   <= 1'b0;
+      fine_reset_early    <= 1'b1;
       fine_track          <= 1'b1;
       mdac_hold           <= 1'b0;
       mdac_estimate       <= 1'b0;
@@ -53,7 +53,7 @@ module sar_ctrl (
     end else begin
       coarse_track_early  <= (phase_next <= 4'd1);
       coarse_window_early <= (phase_next >= 4'd2) && (phase_next <= 4'd4);
-      fine_window_early   <= (phase_next <= 4'd4);
+      fine_reset_early    <= (phase_next >= 4'd4);
       fine_track          <= (phase_next >= 4'd5);
       mdac_hold           <= (phase_next <= 4'd4);
       mdac_estimate       <= (phase_next >= 4'd5) && (phase_next <= 4'd7);
@@ -64,34 +64,47 @@ module sar_ctrl (
   // Delay three starts by half a cycle with falling-edge copies, each ANDed
   // with its rising-edge decode so that the end stays on the rising edge.
   // Coarse tracking: the coarse caps must hold their code until the fine SAR
-  // has sampled the residue on the cycle-0 edge. SAR windows: the first
+  // has sampled the residue on the cycle-0 edge. Coarse window: the first
   // decision must not come before the sampling switches have opened, which
-  // phase_gen delays by about 1 ns at tt and more at ss_cold.
-  logic coarse_track_late, coarse_window_late, fine_window_late;
+  // phase_gen delays by about 1 ns at tt and more at ss_cold. Fine reset:
+  // see below.
+  logic coarse_track_late, coarse_window_late, fine_reset_late;
 
   always_ff @(negedge CLK or negedge RST_N) begin
     if (!RST_N) begin
       coarse_track_late  <= 1'b0;
       coarse_window_late <= 1'b0;
-      fine_window_late   <= 1'b0;
+      fine_reset_late    <= 1'b1;
     end else begin
       coarse_track_late  <= (phase <= 4'd1);
       coarse_window_late <= (phase >= 4'd2) && (phase <= 4'd4);
-      fine_window_late   <= (phase <= 4'd4);
+      fine_reset_late    <= (phase >= 4'd4);
     end
   end
 
-  logic coarse_track, coarse_window, fine_window;
+  logic coarse_track, coarse_window, fine_reset;
 
   assign coarse_track  = coarse_track_early && coarse_track_late;
   assign coarse_window = coarse_window_early && coarse_window_late;
-  assign fine_window   = fine_window_early && fine_window_late;
+  assign fine_reset    = fine_reset_early && fine_reset_late;
 
-  // Clear each SAR while its CDAC tracks
+  // Fine window, from the middle of cycle 0 to the middle of cycle 4
+  // The fine caps must be cleared and their top plates reset before F_SMP
+  // joins them to the MDAC output at cycle 5, or the top-plate reset current
+  // carries the previous residue into the next one. Both ends sit on falling
+  // edges, so the window needs no rising-edge copy.
+  logic fine_window;
+
+  always_ff @(negedge CLK or negedge RST_N) begin
+    if (!RST_N) fine_window <= 1'b0;
+    else        fine_window <= (phase <= 4'd3);
+  end
+
+  // Clear the coarse SAR while its CDAC tracks, the fine SAR from its reset
   logic coarse_clear, fine_clear;
 
   assign coarse_clear = !RST_N || coarse_track;
-  assign fine_clear   = !RST_N || fine_track;
+  assign fine_clear   = !RST_N || fine_reset;
 
   // Coarse decisions, one per CRDY rising edge, MSB (weight 16) first
   logic [4:0] coarse_up, coarse_dn, coarse_done, coarse_next;
@@ -157,12 +170,20 @@ module sar_ctrl (
   assign F_UP = fine_up[5:1];
   assign F_DN = fine_dn[5:1];
 
+  // Hold the fine code, since its bits are cleared when the window closes
+  logic [5:0] fine_held;
+
+  always_ff @(negedge CLK or negedge RST_N) begin
+    if (!RST_N)             fine_held <= '0;
+    else if (phase == 4'd4) fine_held <= fine_code;
+  end
+
   // Overlap and add, D = 32 C + F - 16 with C from the previous conversion
   logic [4:0]        coarse_prev;
   logic              primed;
   logic signed [11:0] sum;
 
-  assign sum = $signed({2'b00, coarse_prev, 5'b00000}) + $signed({6'b000000, fine_code})
+  assign sum = $signed({2'b00, coarse_prev, 5'b00000}) + $signed({6'b000000, fine_held})
              - 12'sd16;
 
   always_ff @(posedge CLK or negedge RST_N) begin
@@ -189,7 +210,7 @@ module sar_ctrl (
   assign C_SMP_I  = coarse_track;
   assign C_TOP_I  = coarse_track;
   assign F_SMP_I  = fine_track;
-  assign F_TOP_I  = fine_track;
+  assign F_TOP_I  = fine_reset;
   assign M_HOLD_I = mdac_hold;
   assign M_EST_I  = mdac_estimate;
   assign M_LS_I   = mdac_shift;
