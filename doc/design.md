@@ -40,7 +40,7 @@ A conversion takes ten CLK cycles of 25 ns, counted 0 to 9 by the logic from CLK
 
 The coarse stage starts tracking half a cycle after the fine sample, because releasing the coarse bits on the same edge as the fine sample moved the MDAC input at the sampling instant. The decision windows open half a cycle late so that the first decision never comes before the bottom plates have left the input. `phase_gen` keeps each phase edge from overlapping the next one by about 1 ns: at cycle 0, F_TOP falls, then F_SMP, then LS and AMP, then HOLD and NLS rise.
 
-The fine stage is emptied before it joins the MDAC output. At mid-cycle 4 the fine window closes, the logic holds the fine code for D, and the fine bits are cleared, so the fine bottom plates go to VCM. F_TOP rises 1 ns later (about 1.8 ns at ss_cold) and resets the top plates, and F_SMP joins the bottom plates to OUTP only at the cycle-5 edge, after about ten time constants of that reset, while OUTP is still near VCM. The fine caps then hold no charge from the previous residue. When the bits were cleared and the top plates reset on the cycle-5 edge, the reset current flowed into OUTP during the estimate phase and 0.29% of the previous residue stayed in the next one at ss_cold. The fine SAR keeps 100 ns for its six decisions, which take about 27 ns at tt.
+The fine stage is emptied before it joins the MDAC output. At mid-cycle 4 the fine window closes, the logic holds the fine code for D, and the fine bits are cleared, so the fine bottom plates go to VCM. F_TOP rises about 1 ns later (1.7 ns at ss_cold) and resets the top plates, and F_SMP joins the bottom plates to OUTP only about 1 ns after the cycle-5 edge, 12 ns into that reset and while OUTP is still near VCM. The fine caps then hold almost no charge from the previous residue. At ss_cold the narrow VCM switches of the fine bottom plates slow the reset to a time constant of about 5 ns, so about 7% of the top-plate swing is left when F_SMP rises, and 0.014% of the previous residue stays in the next one. When the bits were cleared and the top plates reset on the cycle-5 edge, the reset current flowed into OUTP during the estimate phase and 0.29% of the previous residue stayed in the next one at ss_cold. The fine SAR keeps 100 ns for its six decisions, which take about 27 ns at tt.
 
 If a SAR's decisions are not all in when its window closes, the logic fills the missing bits with their mid value (first missing bit 1, the rest 0). The coarse caps are switched to that filled code, so the residue matches the code used in D, and the fine range absorbs the error of a late last coarse bit.
 
