@@ -67,7 +67,9 @@ module sar_ctrl (
   // has sampled the residue on the cycle-0 edge. Coarse window: the first
   // decision must not come before the sampling switches have opened, which
   // phase_gen delays by about 1 ns at tt and more at ss_cold. Fine reset:
-  // see below.
+  // the fine caps must be cleared and their top plates reset well before
+  // F_SMP joins them to the MDAC output at cycle 5, or the reset current
+  // carries the previous residue into the next one.
   logic coarse_track_late, coarse_window_late, fine_reset_late;
 
   always_ff @(negedge CLK or negedge RST_N) begin
@@ -88,11 +90,7 @@ module sar_ctrl (
   assign coarse_window = coarse_window_early && coarse_window_late;
   assign fine_reset    = fine_reset_early && fine_reset_late;
 
-  // Fine window, from the middle of cycle 0 to the middle of cycle 4
-  // The fine caps must be cleared and their top plates reset before F_SMP
-  // joins them to the MDAC output at cycle 5, or the top-plate reset current
-  // carries the previous residue into the next one. Both ends sit on falling
-  // edges, so the window needs no rising-edge copy.
+  // Fine window, from the middle of cycle 0 to the start of the fine reset
   logic fine_window;
 
   always_ff @(negedge CLK or negedge RST_N) begin
