@@ -119,6 +119,8 @@ def deck(conversions, header, cells, title, comparator=False, code_set=CODE_SET)
             down += [(start, 0), (start + code_set, 0 if level is None else 1 - level)]
         lines += [f"Vup{bit} up{bit}_s 0 {_pwl(up)}", f"XBup{bit} up{bit}_s vss vss vdd vdd up{bit} sky130_fd_sc_hd__buf_2",
                   f"Vdn{bit} dn{bit}_s 0 {_pwl(down)}", f"XBdn{bit} dn{bit}_s vss vss vdd vdd dn{bit} sky130_fd_sc_hd__buf_2"]
+
+    # Fine SAR codes, each one of the residue sampled at the start of its conversion
     for bit in range(5):
         up, down = [(0, 0)], [(0, 0)]
         for index in range(count):

@@ -97,6 +97,21 @@ def test_fine_bits_follow_the_residue():
         mdac.fine_bits(math.nan)
 
 
+def test_chain_clears_the_fine_caps_before_they_join_the_output():
+    steps = mdac._phase_levels(2)
+    rises = {name: [time for time, level in steps[name][1:] if level == 1] for name in ("f_top", "f_smp", "m_est")}
+    for top, sample, estimate in zip(rises["f_top"], rises["f_smp"], rises["m_est"]):
+        assert sample - top >= 10e-9
+        assert sample == estimate
+    # The first residue is +0.23 V, so the fine MSB is set in the second conversion and cleared as F_TOP_I rises
+    text = mdac.deck([(0.03, 16), (-0.01, 15)], "* header", "* cells", "chain")
+    lines = {line.split()[0]: line for line in text.splitlines() if line.startswith("V")}
+    clear = mdac.START + mdac.PERIOD + mdac.FINE_RESET
+    assert f"{clear:.6g} {{1*vdd}} {clear + mdac.EDGE:.6g} {{0*vdd}}" in lines["Vfup4"]
+    assert f"{clear:.6g} {{0*vdd}} {clear + mdac.EDGE:.6g} {{1*vdd}}" in lines["Vf_top"]
+    assert "XCCMP topn topp c_en" in text
+
+
 @pytest.mark.parametrize("trip", [-0.0093, 0.0, 0.0071])
 def test_trip_point_bisection(trip):
     found = redundancy.trip_point(lambda vin: int(vin > trip))
