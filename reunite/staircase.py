@@ -8,6 +8,13 @@ LEVELS = [float(level) for level in np.linspace(-0.45, 0.45, 10) + 0.0004]
 WARM_UP = 0.0
 
 
+def code_error_lsb(codes):
+    """Worst code error of the staircase, in LSB, leaving out the warm-up conversion."""
+    if len(codes) != len(LEVELS) + 1:
+        raise ValueError(f"{len(codes)} codes where the warm-up and {len(LEVELS)} levels are due")
+    return linearity.code_error(LEVELS, codes[1:])
+
+
 def main():
     setup = spice.Setup()
     print(f"staircase bench at {setup.corner}", flush=True)
@@ -21,9 +28,8 @@ def main():
     codes, _ = converter.convert(setup, [WARM_UP] + LEVELS, code, "staircase")
     for level, output in zip(LEVELS, codes[1:]):
         print(f"input {level:+.4f} V: code {output}", flush=True)
-    errors = linearity.fit_errors(LEVELS, codes[1:])
     print(f"trim_code = {code}")
-    print(f"code_error_lsb = {float(np.max(np.abs(errors))):.4f}")
+    print(f"code_error_lsb = {code_error_lsb(codes):.4f}")
 
 
 if __name__ == "__main__":
