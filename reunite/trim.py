@@ -66,6 +66,21 @@ def search(measure, log=print, known=None):
     return code, known[code], dict(sorted(known.items()))
 
 
+def largest_step(errors):
+    """Largest change of gain error between adjacent trim codes, from a dict of gain errors by code."""
+    codes = sorted(errors)
+    if len(codes) < 2:
+        raise ValueError("a step needs the gain errors at two adjacent trim codes")
+    if not all(isinstance(code, int) and 0 <= code < 1 << BITS for code in codes):
+        raise ValueError(f"a trim code is not one of 0 to {(1 << BITS) - 1}")
+    missing = sorted(set(range(codes[0], codes[-1] + 1)) - set(codes))
+    if missing:
+        raise ValueError(f"no gain error at trim code {missing[0]}, between codes {codes[0]} and {codes[-1]}")
+    if not all(math.isfinite(errors[code]) for code in codes):
+        raise ValueError("a gain error is not a number")
+    return max(abs(errors[code + 1] - errors[code]) for code in codes[:-1])
+
+
 def span(gain_at_low_code, gain_at_high_code):
     """Trim reach (Gmax - Gmin) / (Gmax + Gmin)."""
     if not (math.isfinite(gain_at_low_code) and math.isfinite(gain_at_high_code)):

@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from reunite.trim import gain_error, search, span, step_error
+from reunite.trim import gain_error, largest_step, search, span, step_error
 
 
 def linear_curve(zero_at, slope=0.002):
@@ -82,3 +82,41 @@ def test_search_does_not_measure_known_codes_again():
     assert code == 8
     assert 0 not in calls and 31 not in calls
     assert seen[0] == 0.0155
+
+
+def trim_errors(steps):
+    """Gain errors by code that fall from +3% by the given steps, 0.19% where none is given."""
+    errors, value = {0: 0.03}, 0.03
+    for code in range(1, 32):
+        value -= steps.get(code, 0.0019)
+        errors[code] = value
+    return errors
+
+
+@pytest.mark.parametrize("steps, expected", [
+    ({1: 0.0023, 31: 0.0021}, 0.0023),
+    ({1: 0.0021, 31: 0.0023}, 0.0023),
+    ({16: -0.0026, 31: 0.0021}, 0.0026),
+])
+def test_largest_step_at_either_end_or_rising(steps, expected):
+    assert largest_step(trim_errors(steps)) == pytest.approx(expected)
+
+
+def test_largest_step_over_part_of_the_range():
+    errors = trim_errors({16: 0.0022})
+    assert largest_step({code: errors[code] for code in (15, 16, 17)}) == pytest.approx(0.0022)
+    assert largest_step({code: errors[code] for code in (16, 17)}) == pytest.approx(0.0019)
+
+
+@pytest.mark.parametrize("errors", [
+    {16: 0.001},
+    {},
+    {15: 0.002, 17: -0.002},
+    {code: value for code, value in trim_errors({}).items() if code != 30},
+    {31: -0.03, 32: -0.032},
+    {**trim_errors({}), 7: math.nan},
+    {**trim_errors({}), 0: math.inf},
+])
+def test_largest_step_refuses_a_gap_or_a_broken_error(errors):
+    with pytest.raises(ValueError):
+        largest_step(errors)
