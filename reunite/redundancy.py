@@ -1,5 +1,7 @@
 """Redundancy bench: residue at the coarse comparator's own trip point"""
 
+import math
+
 from . import mdac, spice
 
 SEARCH = 0.012
@@ -19,6 +21,13 @@ def trip_point(decide, low=-SEARCH, high=SEARCH, steps=STEPS):
     if low == start[0] or high == start[1]:
         raise ValueError(f"the decision does not turn from 0 to 1 between {start[0] * 1e3:+.1f} and {start[1] * 1e3:+.1f} mV")
     return (low + high) / 2
+
+
+def residue_peak(below, above):
+    """Larger residue magnitude of the two sides of the trip point, in V."""
+    if not (math.isfinite(below) and math.isfinite(above)):
+        raise ValueError("a residue beside the trip point is not a number")
+    return max(abs(below), abs(above))
 
 
 def main():
@@ -46,7 +55,7 @@ def main():
         above = stage.residues(16, count=2)[1]
     print(f"residues {below:+.4f} V (code 15) and {above:+.4f} V (code 16)", flush=True)
     print(f"trip_mv = {trip * 1e3:.4f}")
-    print(f"residue_peak_v = {max(abs(below), abs(above)):.4f}")
+    print(f"residue_peak_v = {residue_peak(below, above):.4f}")
 
 
 if __name__ == "__main__":

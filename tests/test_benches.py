@@ -32,18 +32,33 @@ def test_ideal_residue_and_coarse_bits():
         mdac.coarse_bits(32)
 
 
-def test_residue_line_error_known_answer():
-    levels = residue.inputs()
-    outputs = [16 * level for level in levels]
-    assert residue.line_error_pct(levels, outputs) == pytest.approx(0, abs=1e-9)
-    bent = [16 * level + 2.0 * level ** 2 for level in levels]
-    # A parabola's largest distance from its own best-fit line, worked by hand for nine even points
-    span = levels[-1] - levels[0]
-    half = span / 2
-    mean_square = half ** 2 * (2 * sum(k * k for k in range(1, 5)) / 9) / 16
-    expected = 2.0 * (half ** 2 - mean_square)
-    assert residue.line_error_pct(levels, bent) == pytest.approx(100 * expected, rel=1e-6)
-    assert residue.line_error_pct(levels, [2 * value for value in bent]) == pytest.approx(200 * expected, rel=1e-6)
+RESIDUE_CENTRE = 0.5 * mdac.COARSE_LSB
+RESIDUE_HALF_SPAN = 0.028
+
+
+def residue_levels(order):
+    return [RESIDUE_CENTRE + RESIDUE_HALF_SPAN * k / 4 for k in order]
+
+
+def bent_residue(levels, bend):
+    return [16 * (level - RESIDUE_CENTRE) + bend * (level - RESIDUE_CENTRE) ** 2 for level in levels]
+
+
+def test_residue_line_error_of_a_straight_residue_is_zero():
+    levels = residue_levels(range(-4, 5))
+    assert residue.line_error_pct(levels, bent_residue(levels, 0)) == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [range(-4, 5), (0, 4, -4, 3, -3, 2, -2, 1, -1)], ids=["rising", "alternating"])
+@pytest.mark.parametrize("bend", [pytest.param(-1.5, id="compressive"), pytest.param(1.5, id="expansive")])
+def test_residue_line_error_of_compressive_and_expansive_residues(order, bend):
+    # Over nine even points the mean of x squared is 5/12 of the half span squared. The best-fit
+    # line of a parabola is then 7/12 of bend times half span squared off at the ends, and 5/12
+    # off at the centre with the opposite sign.
+    levels = residue_levels(order)
+    expected = 100 * abs(bend) * RESIDUE_HALF_SPAN ** 2 * 7 / 12 / mdac.FINE_FULL_SCALE
+    assert residue.line_error_pct(levels, bent_residue(levels, bend)) == pytest.approx(expected, rel=1e-6)
+    assert residue.line_error_pct(levels, bent_residue(levels, 2 * bend)) == pytest.approx(2 * expected, rel=1e-6)
 
 
 def test_residue_refuses_a_falling_or_missing_output():
@@ -54,37 +69,73 @@ def test_residue_refuses_a_falling_or_missing_output():
         residue.line_error_pct(levels, [math.nan] * len(levels))
 
 
-@pytest.mark.parametrize("trip", [-0.0093, 0.0, 0.0071])
-def test_trip_point_bisection(trip):
+BRACKET = 2 * redundancy.SEARCH / 2 ** redundancy.STEPS
+
+
+# Trips a quarter and three quarters into a last bracket, where either end is off by more than half
+@pytest.mark.parametrize("trip", [-redundancy.SEARCH + 40.25 * BRACKET, -redundancy.SEARCH + 70.75 * BRACKET, -0.0093, 0.0071])
+def test_trip_point_within_half_its_last_bracket(trip):
     found = redundancy.trip_point(lambda vin: int(vin > trip))
-    assert found == pytest.approx(trip, abs=2 * redundancy.SEARCH / 2 ** redundancy.STEPS)
+    assert found == pytest.approx(trip, abs=BRACKET / 2)
 
 
-@pytest.mark.parametrize("decide", [lambda vin: int(vin < 0.001), lambda vin: int(vin > 0.0125), lambda vin: int(vin > -0.0125)])
-def test_trip_point_refuses_a_swapped_or_distant_decision(decide):
+@pytest.mark.parametrize("decide", [
+    lambda vin: int(vin < 0.001),
+    lambda vin: int(vin > 0.0125),
+    lambda vin: int(vin > -0.0125),
+    lambda vin: 0,
+    lambda vin: 1,
+], ids=["swapped", "above the search", "below the search", "never 1", "always 1"])
+def test_trip_point_refuses_a_swapped_distant_or_unturning_decision(decide):
     with pytest.raises(ValueError):
         redundancy.trip_point(decide)
 
 
-def table_for(codes, vdd=1.8, drdy=True):
+@pytest.mark.parametrize("below, above", [(0.31, -0.12), (-0.12, 0.31), (-0.31, 0.12), (0.12, -0.31)])
+def test_residue_peak_takes_the_larger_magnitude_in_either_order_and_sign(below, above):
+    assert redundancy.residue_peak(below, above) == pytest.approx(0.31)
+
+
+@pytest.mark.parametrize("below, above", [(math.nan, 0.2), (0.2, math.nan), (-math.inf, 0.2)])
+def test_residue_peak_refuses_a_missing_residue(below, above):
+    with pytest.raises(ValueError):
+        redundancy.residue_peak(below, above)
+
+
+def table_for(codes, vdd=1.8, drdy=True, settle=0.0):
+    """A record with a one-clock DRDY pulse for each code, and bits that change settle seconds after it rises."""
     times = np.arange(0, converter.read_time(len(codes) - 1) + 30e-9, 0.5e-9)
     table = {"time": times, "v(drdy)": np.zeros(times.size)}
     for bit in range(10):
         table[f"v(dout{bit})"] = np.zeros(times.size)
     for index, code in enumerate(codes):
         start = converter.read_time(index) - 2 * converter.CLOCK
-        window = (times >= start) & (times < start + converter.CLOCK)
         if drdy:
-            table["v(drdy)"][window] = vdd
+            table["v(drdy)"][(times >= start) & (times < start + converter.CLOCK)] = vdd
+        held = (times >= start + settle) & (times < start + settle + converter.CONVERSION)
         for bit in range(10):
-            table[f"v(dout{bit})"][(times >= start) & (times < start + 10 * converter.CLOCK)] = vdd * ((code >> bit) & 1)
+            table[f"v(dout{bit})"][held] = vdd * ((code >> bit) & 1)
     return table
+
+
+def word_at(table, time, vdd=1.8):
+    return sum(int(np.interp(time, table["time"], table[f"v(dout{bit})"]) > vdd / 2) << bit for bit in range(10))
 
 
 def test_decode_reads_each_word_in_order():
     codes = [5, 1000, 513]
     assert converter.decode(table_for(codes), 3, 1.8) == codes
     assert converter.decode(table_for(codes[::-1]), 3, 1.8) == codes[::-1]
+
+
+def test_decode_reads_bits_that_settle_after_drdy_rises():
+    # Hold the previous word at the DRDY edge, and settle well before the middle of the pulse
+    codes = [5, 1000, 513]
+    table = table_for(codes, settle=4e-9)
+    edges = [converter.read_time(index) - 2 * converter.CLOCK for index in range(len(codes))]
+    assert [word_at(table, edge) for edge in edges] == [0, 5, 1000]
+    assert [word_at(table, edge + converter.CLOCK / 2) for edge in edges] == codes
+    assert converter.decode(table, 3, 1.8) == codes
 
 
 def test_decode_fails_without_drdy_or_with_a_half_level():
