@@ -25,7 +25,7 @@ The n-cascode bias leaves the input pair only 32 mV beyond Vdsat at ff_hot, beca
 
 ## Fix
 
-Not made in this change, because it belongs to the OTA and its bias. The input pair needs more drain margin at ff_hot (a bias that tracks Vdsat rather than I R), and the controlled loads need about 50 mV more source-drain voltage or a longer channel.
+The OTA headroom change (`doc/notes/ota-headroom.md`) fixed both causes. The n-cascode bias now takes the pair's drain margin from a regular-Vt diode over the lvt cascode, so it no longer follows the resistor corner, and the controlled loads are 16 x 1 um with about 150 mV beyond Vdsat at tt. The same bench then gave 62.4, 63.7 and 60.6 dB at tt, ss_cold and ff_hot on the schematic.
 
 ## Runs
 
