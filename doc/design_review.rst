@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reading it against the specification and working concrete
 cases through it by hand. Each finding below is a case that fails, with the fix taken and the bench or
 test that shows it. No limit was eased for any of them. Findings R1 to R7 came from the first review,
-findings C1 to C5 from a second one.
+findings C1 to C5 from a second one, and findings F1 to F7 and T1 to T3 from a review of the first
+cut, which read its netlists, benches and tests and reran its benches at tt and ss_cold.
 
 .. list-table::
    :header-rows: 1
@@ -107,3 +108,74 @@ findings C1 to C5 from a second one.
        strobe, fail on unconstrained endpoints, and the routed skew goes into the comparator's
        settling delay and the d_cosim bridge delays.
      - pending: the flow bench
+   * - F1
+     - The residue bench swept its inputs upwards, so residue memory became gain and offset and the
+       best-fit line removed it. The fine bits were cleared on the edge that reset the fine top
+       plates, so the reset current kicked OUTP at the start of the estimate phase: 0.29% memory
+       and a 0.126% line error at ss_cold once the inputs alternate.
+     - hides an error in residue_linearity
+     - The fine window closes and the fine bits clear at mid-cycle 4, F_TOP rises about 1 ns later
+       and F_SMP joins at cycle 5. The residue bench takes its inputs so that every step is 0.45 V
+       of residue or more, and prints the memory.
+     - residue bench (``line_error_pct``, ``memory_pct``) at every corner
+   * - F2
+     - The p-cascode bias took its drop from a current through a resistor, so at ss_cold the loads
+       sat at Vdsat and the input pair 55 mV inside saturation.
+     - weakens residue_linearity
+     - p-cascode bias from a dense lvt diode, n-cascode bias from a regular-Vt diode over the lvt
+       cascodes, wider cascodes and fixed loads, controlled loads 16 x 1 um, load replica at 1/5.4.
+     - headroom bench (``margin_mv``), project row ota_headroom at ss_cold; ota_gain row
+   * - F3
+     - The trim step at ss_cold read 0.2008 to 0.2144% partly from the search's reltol of 1e-3.
+     - makes the step figure wrong
+     - The trim bench runs at reltol 1e-4, measures codes 0 and 31 and each bit alone, and prints
+       every step from the bit weights, with the prediction at code 31 against its measurement.
+     - trim bench (``step_max_pct``) at every corner
+   * - F4
+     - Trim reach 3.0008% at ff_hot, range off centre.
+     - thin margin on trim_range
+     - Range recentred on 16 and widened: 16 opposite-output units and 195 VCM units. The OTA
+       change cut the finite-gain error, so 16 units centre the range where the plan expected 19
+       to 20. The spread of reach between corners comes from the level-shift phase settling at
+       ss_cold (``doc/notes/trim-reach-spread.md``).
+     - trim bench (``gain_low``, ``gain_high``, ``span_pct``) at every corner
+   * - F5
+     - The ten staircase levels sit at fixed places in their coarse steps, so the staircase rows
+       pass with a gain error of several percent.
+     - rows blind to a gain fault
+     - None on the staircase, whose form the specification sets. The datasheet says what the
+       figure can and cannot show.
+     - trim_gain_error; model_agreement when the model is built
+   * - F6
+     - The bit registers are clocked by ready through d_cosim bridges with fixed delays, an ideal
+       setup time that the logic may not have at ss_cold.
+     - optimistic logic timing
+     - Not built yet: part of the flow bench (C5).
+     - pending: the flow bench
+   * - F7
+     - The residue, trim and stability benches left the coarse comparator off the summing nodes,
+       stability also the output routing, and phase_gen's drivers had no junction areas.
+     - loads missing
+     - Every MDAC chain and the stability deck carry the coarse comparator held in reset, the
+       stability deck the 20 fF output routing, and every MOS its junction areas.
+     - the benches' decks
+   * - T1
+     - The staircase figure was computed inline, so a dropped abs or a counted warm-up code passed.
+     - figure untested
+     - The figure comes from the tested code-error function through a tested bench function.
+     - ``tests/test_linearity.py``
+   * - T2
+     - Worst picks were tested in one order only, and the trip-point search and decode tests
+       passed with an end of the bracket or the bits at the DRDY edge.
+     - tests miss real errors
+     - Tests with unequal values in both orders and both signs, half-bracket tolerance, bits that
+       settle after DRDY rises. Each listed mutation was applied to a scratch copy and failed a
+       test.
+     - ``tests/``
+   * - T3
+     - The search on transistors reads the MDAC output between two DC levels inside one coarse
+       code, while documents called it the tester's search.
+     - a departure written as if it were not
+     - README and datasheet say that the search on transistors reads the MDAC output, and that the
+       tester's search on output codes runs on the model.
+     - README, datasheet
