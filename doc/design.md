@@ -20,9 +20,9 @@ The OTA is a plain telescopic cascode. Its loop gain at low frequency is 25 to 2
 
 ## Gain trim
 
-The trim network hangs on node T, which joins each summing node through Ca = 4 u. Trim caps of 1-2-4-8-16 u go from T to the output when their bit is set and to VCM when it is clear, so the gain falls as the trim code rises. About 17 shunt units go to the opposite side's output, which makes the trim bipolar, and the rest of the shunt brings T to about 250 u, so that one trim unit moves the gain by about 0.2% (0.19 to 0.21% near the chosen code at the three corners, schematic, trim bench of the same run). Every capacitor that sets the gain or the trim step is the same drawn unit u, so that the ratios hold when the MIM edge term moves between cap corners.
+The trim network hangs on node T, which joins each summing node through Ca = 4 u. Trim caps of 1-2-4-8-16 u go from T to the output when their bit is set and to VCM when it is clear, so the gain falls as the trim code rises. 16 shunt units go to the opposite side's output, which makes the trim bipolar, and 195 more go to VCM, so that node T holds 246 units and one trim unit moves the gain by about 0.2%. Every capacitor that sets the gain or the trim step is the same drawn unit u, so that the ratios hold when the MIM edge term moves between cap corners. The unit counts live in `cells/mdac_units.tsv`, from which `scripts/mdac_caps.py` writes the schematic's units and `layout/mdac_core.tcl` draws them.
 
-The tester finds the code once at 27 C. It applies two DC levels 25 mV apart inside one coarse code (code 16), reads the change of the output, and takes its sign against the ideal gain of 16. Five decisions set the bits from the MSB down, then the neighbouring code is measured and the nearer of the two is kept. The gain is taken from a known input change rather than from the step across a coarse transition, because such a step carries the mismatch of up to 31 CDAC units and would be trimmed into the gain.
+The code is found once at 27 C. On transistors the search does not read output codes. It applies two DC levels 25 mV apart inside coarse code 16, reads the change of the MDAC output between them, and takes its sign against the ideal gain of 16. Five decisions set the bits from the MSB down, then the neighbouring code is measured and the nearer of the two is kept. The gain is taken from a known input change rather than from the step across a coarse transition, because such a step carries the mismatch of up to 31 CDAC units and would be trimmed into the gain. The tester's own search, which reads the corrected output code across every coarse transition, needs many conversions per level and is meant to run on the real-number model, which is not built yet.
 
 ## Conversion timing
 
