@@ -5,6 +5,7 @@
 XC TOP BOT sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; the one drawn unit of every ratio-setting cap
 CB BOT VSS 1.2f ; metal3 bottom plate and its strap to the switch
 CT TOP VSS 0.15f ; metal4 top-plate route share
+CF TOP BOT 0.43f ; top-to-bottom fringe of the drawn unit, from the extraction of the MDAC array's unit
 .ends
 
 * Group of four u
