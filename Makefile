@@ -54,6 +54,7 @@ bench: build
 
 signoff: build
 	signoff run signoff/reunite.toml
+	signoff run signoff/mdac_core.toml
 
 clean:
 	rm -rf build

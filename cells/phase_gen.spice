@@ -4,8 +4,8 @@
 * Keep the kit cells' finger widths and scale with m, because the ss models
 * reject the short-channel nfet bin from 3 um to 5 um.
 .subckt phase_driver A Y VDD VSS
-XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=6
-XP Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=12
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=6 ad=0.19 as=0.19 pd=1.88 ps=1.88 ; kit inv_1 n finger
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; kit inv_1 p finger, twice the n count for the weaker holes
 .ends phase_driver
 
 .subckt phase_gen C_SMP_I C_TOP_I F_SMP_I F_TOP_I M_HOLD_I M_EST_I M_LS_I
@@ -20,9 +20,14 @@ XP Y A VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 m=12
 * edge that breaks passes undelayed. Delays below are at tt and about 1.8 times
 * longer at ss_cold.
 
-* Top plates, undelayed
+* Coarse top plates, undelayed
 xctop C_TOP_I VSS VSS VDD VDD C_TOP sky130_fd_sc_hd__buf_1
-xftop F_TOP_I VSS VSS VDD VDD F_TOP sky130_fd_sc_hd__buf_1
+
+* Fine top plates, rising 1 ns after the fine bits clear and falling undelayed
+xft1 F_TOP_I VSS VSS VDD VDD ft_slow sky130_fd_sc_hd__inv_1
+xcft ft_slow VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xft2 ft_slow VSS VSS VDD VDD ft_late sky130_fd_sc_hd__inv_1
+xftop F_TOP_I ft_late VSS VSS VDD VDD F_TOP sky130_fd_sc_hd__and2_1
 
 * Coarse sampling, 1.8 ns behind the falling top plate and 1 ns behind the
 * rising one

@@ -20,9 +20,9 @@ The OTA is a plain telescopic cascode. Its loop gain at low frequency is 25 to 2
 
 ## Gain trim
 
-The trim network hangs on node T, which joins each summing node through Ca = 4 u. Trim caps of 1-2-4-8-16 u go from T to the output when their bit is set and to VCM when it is clear, so the gain falls as the trim code rises. About 17 shunt units go to the opposite side's output, which makes the trim bipolar, and the rest of the shunt brings T to about 250 u, so that one trim unit moves the gain by about 0.2% (0.19 to 0.21% near the chosen code at the three corners, schematic, trim bench of the same run). Every capacitor that sets the gain or the trim step is the same drawn unit u, so that the ratios hold when the MIM edge term moves between cap corners.
+The trim network hangs on node T, which joins each summing node through Ca = 4 u. Trim caps of 1-2-4-8-16 u go from T to the output when their bit is set and to VCM when it is clear, so the gain falls as the trim code rises. 16 shunt units go to the opposite side's output, which makes the trim bipolar, and 195 more go to VCM, so that node T holds 246 units and one trim unit moves the gain by about 0.2%. Every capacitor that sets the gain or the trim step is the same drawn unit u, so that the ratios hold when the MIM edge term moves between cap corners. The unit counts live in `cells/mdac_units.tsv`, from which `scripts/mdac_caps.py` writes the schematic's units and `layout/mdac_core.tcl` draws them.
 
-The tester finds the code once at 27 C. It applies two DC levels 25 mV apart inside one coarse code (code 16), reads the change of the output, and takes its sign against the ideal gain of 16. Five decisions set the bits from the MSB down, then the neighbouring code is measured and the nearer of the two is kept. The gain is taken from a known input change rather than from the step across a coarse transition, because such a step carries the mismatch of up to 31 CDAC units and would be trimmed into the gain.
+The code is found once at 27 C. On transistors the search does not read output codes. It applies two DC levels 25 mV apart inside coarse code 16, reads the change of the MDAC output between them, and takes its sign against the ideal gain of 16. Five decisions set the bits from the MSB down, then the neighbouring code is measured and the nearer of the two is kept. The gain is taken from a known input change rather than from the step across a coarse transition, because such a step carries the mismatch of up to 31 CDAC units and would be trimmed into the gain. The tester's own search, which reads the corrected output code across every coarse transition, needs many conversions per level and is meant to run on the real-number model, which is not built yet.
 
 ## Conversion timing
 
@@ -33,11 +33,14 @@ A conversion takes ten CLK cycles of 25 ns, counted 0 to 9 by the logic from CLK
 | 0 | tracks from the falling CLK edge in cycle 0 | HOLD: OTA output, outputs, CLS caps and node T on VCM | samples at the rising edge of cycle 0, converts from mid-cycle 0 |
 | 1 | tracks | HOLD | converts |
 | 2 | top plate opens at the rising edge, bottom plates about 1.3 ns later; decisions from mid-cycle 2 | HOLD | converts |
-| 3 to 4 | converts, five decisions | HOLD | finishes by the end of cycle 4 |
-| 5 to 7 | holds its code, missing bits filled | EST, 75 ns | tracks VOUT |
+| 3 | converts, five decisions | HOLD | converts |
+| 4 | converts | HOLD | window closes at mid-cycle 4, bits cleared, then top plates reset |
+| 5 to 7 | holds its code, missing bits filled | EST, 75 ns | bottom plates join VOUT about 1 ns after the rising edge, then track it |
 | 8 to 9 | holds | LS, 50 ns | tracks VOUT |
 
 The coarse stage starts tracking half a cycle after the fine sample, because releasing the coarse bits on the same edge as the fine sample moved the MDAC input at the sampling instant. The decision windows open half a cycle late so that the first decision never comes before the bottom plates have left the input. `phase_gen` keeps each phase edge from overlapping the next one by about 1 ns: at cycle 0, F_TOP falls, then F_SMP, then LS and AMP, then HOLD and NLS rise.
+
+The fine stage is emptied before it joins the MDAC output. At mid-cycle 4 the fine window closes, the logic holds the fine code for D, and the fine bits are cleared, so the fine bottom plates go to VCM. F_TOP rises about 1 ns later (1.7 ns at ss_cold) and resets the top plates, and F_SMP joins the bottom plates to OUTP only about 1 ns after the cycle-5 edge, 12 ns into that reset and while OUTP is still near VCM. The fine caps then hold almost no charge from the previous residue. At ss_cold the narrow VCM switches of the fine bottom plates slow the reset to a time constant of about 5 ns, so about 7% of the top-plate swing is left when F_SMP rises, and 0.014% of the previous residue stays in the next one. When the bits were cleared and the top plates reset on the cycle-5 edge, the reset current flowed into OUTP during the estimate phase and 0.29% of the previous residue stayed in the next one at ss_cold. The fine SAR keeps 100 ns for its six decisions, which take about 27 ns at tt.
 
 If a SAR's decisions are not all in when its window closes, the logic fills the missing bits with their mid value (first missing bit 1, the rest 0). The coarse caps are switched to that filled code, so the residue matches the code used in D, and the fine range absorbs the error of a late last coarse bit.
 
