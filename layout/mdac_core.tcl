@@ -848,17 +848,21 @@ proc group_rows {group half} {
     return $result
 }
 
-# One half-side from the centre row outward: T band (the opposite units inside the shunt),
-# a dummy row, feedback, a dummy row, level shift
+# One half-side from the centre row outward: T band (trims, then the opposite units inside the
+# shunt, then attenuation), a dummy row, feedback, a dummy row, level shift. The attenuation row
+# must border a shunt row, because a trim bit slab beside its summing node slab would act on the
+# gain directly and no longer through the attenuation capacitor.
 proc outward {half} {
     global shunt opposite trims attenuation feedback level_shift
+    set rows {}
+    foreach group $trims {lappend rows {*}[group_rows $group $half]}
     set shunt_rows {}
     foreach group $shunt {lappend shunt_rows {*}[group_rows $group $half]}
     set split [expr {[llength $shunt_rows] / 2}]
-    set rows [lrange $shunt_rows 0 [expr {$split - 1}]]
+    lappend rows {*}[lrange $shunt_rows 0 [expr {$split - 1}]]
     foreach group $opposite {lappend rows {*}[group_rows $group $half]}
     lappend rows {*}[lrange $shunt_rows $split end]
-    foreach group [concat $trims $attenuation] {lappend rows {*}[group_rows $group $half]}
+    foreach group $attenuation {lappend rows {*}[group_rows $group $half]}
     lappend rows dummy
     foreach group $feedback {lappend rows {*}[group_rows $group $half]}
     lappend rows dummy
