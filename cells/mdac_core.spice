@@ -153,23 +153,23 @@ XUP55 TP OUTN sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XUP56 TP OUTN sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XUP57 TP OUTN sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XUP58 TP OUTN sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XUP59 TP OUTN sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XUP60 TP OUTN sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XUP61 TP OUTN sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XUP62 TP OUTN sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XUP63 TP OUTN sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XUP64 TP OUTN sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XUP65 TP OUTN sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XUP66 TP OUTN sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XUP67 TP OUTN sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XUP68 TP OUTN sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XUP69 TP OUTN sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XUP70 TP OUTN sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XUP71 TP OUTN sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XUP72 TP OUTN sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XUP73 TP OUTN sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XUP74 TP OUTN sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 * shunt to VCM, side P
-XUP59 TP VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUP60 TP VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUP61 TP VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUP62 TP VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUP63 TP VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUP64 TP VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUP65 TP VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUP66 TP VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUP67 TP VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUP68 TP VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUP69 TP VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUP70 TP VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUP71 TP VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUP72 TP VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUP73 TP VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUP74 TP VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XUP75 TP VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XUP76 TP VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XUP77 TP VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -482,23 +482,23 @@ XUN55 TN OUTP sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XUN56 TN OUTP sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XUN57 TN OUTP sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XUN58 TN OUTP sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XUN59 TN OUTP sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XUN60 TN OUTP sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XUN61 TN OUTP sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XUN62 TN OUTP sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XUN63 TN OUTP sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XUN64 TN OUTP sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XUN65 TN OUTP sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XUN66 TN OUTP sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XUN67 TN OUTP sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XUN68 TN OUTP sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XUN69 TN OUTP sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XUN70 TN OUTP sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XUN71 TN OUTP sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XUN72 TN OUTP sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XUN73 TN OUTP sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XUN74 TN OUTP sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 * shunt to VCM, side N
-XUN59 TN VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUN60 TN VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUN61 TN VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUN62 TN VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUN63 TN VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUN64 TN VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUN65 TN VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUN66 TN VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUN67 TN VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUN68 TN VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUN69 TN VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUN70 TN VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUN71 TN VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUN72 TN VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUN73 TN VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUN74 TN VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XUN75 TN VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XUN76 TN VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XUN77 TN VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
