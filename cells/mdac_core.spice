@@ -19,9 +19,9 @@ XBN NBD IBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.6 ps
 XBNR IBN VCM NBD VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.6 ps=24.6 $ input-pair density at 20 uA
 
 * load bias, cascoded like the loads so that the common-mode reset level is accurate
-XBP1 PBD IBP VDD VDD sky130_fd_pr__pfet_01v8 w=11.1 l=1 ad=3.22 as=3.22 pd=22.8 ps=22.8 $ fixed load over 5.4, so the loads match the tail at VBP with the output CM on VCM
-XBP2 PBD IBP VDD VDD sky130_fd_pr__pfet_01v8 w=2.96 l=1 ad=0.86 as=0.86 pd=6.5 ps=6.5 $ controlled load over 5.4
-XBPR IBP IBPC PBD VDD sky130_fd_pr__pfet_01v8_lvt w=22.2 l=0.5 ad=6.44 as=6.44 pd=45 ps=45 $ p cascode over 5.4
+XBP1 PBD IBP VDD VDD sky130_fd_pr__pfet_01v8 w=10.4 l=1 ad=3.02 as=3.02 pd=21.4 ps=21.4 $ fixed load over 5.76, so the loads of the drawn core match the tail at VBP with the output CM on VCM
+XBP2 PBD IBP VDD VDD sky130_fd_pr__pfet_01v8 w=2.78 l=1 ad=0.81 as=0.81 pd=6.14 ps=6.14 $ controlled load over 5.76
+XBPR IBP IBPC PBD VDD sky130_fd_pr__pfet_01v8_lvt w=20.8 l=0.5 ad=6.03 as=6.03 pd=42.2 ps=42.2 $ p cascode over 5.76
 
 * n cascode bias, replica of the input pair source plus 0.2 V
 XNA IBNC IBNC NSB VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ regular Vt over the lvt cascode: its Vt step sets the pair's drain margin at every corner
