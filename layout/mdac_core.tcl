@@ -473,15 +473,74 @@ proc tile_extent {tile} {
     return [list $x0 $y0 $x1 $y1]
 }
 
-# Track order in a channel: P side nets, the others, then N side nets, so that the tracks of
-# a differential pair never run side by side
-proc side_order {a b} {
-    set rank {}
-    foreach net [list $a $b] {
-        set tail [string index [lindex [split $net /] end] end]
-        lappend rank [expr {$tail in {P p} ? 0 : ($tail in {N n} ? 2 : 1)}]
+# Trim nets of both sides from the unit table: the node and the bit bottom plates with their
+# unit counts
+set trim_nodes {}
+set trim_bits [dict create]
+foreach {side other} {P N N P} {
+    set map [list "{s}" $side "{o}" $other]
+    foreach group $groups {
+        lassign $group name count top bottom
+        if {$bottom eq "VCM"} {lappend trim_nodes [string map $map $top]}
     }
-    return [expr {[lindex $rank 0] - [lindex $rank 1]}]
+    foreach group $groups {
+        lassign $group name count top bottom
+        set top [string map $map $top]
+        set bottom [string map $map $bottom]
+        if {$top in $trim_nodes && [string match *$side $bottom] && ![string match TOP* $bottom]} {
+            dict set trim_bits $bottom $count
+        }
+    }
+}
+
+# Track order in a channel: P side nets, the others, then N side nets, so that the tracks of
+# a differential pair never run side by side. Within a side the trim node lies next to the
+# others, with its bits outside it in falling weight, and the rest of the side outermost. In
+# the middle VCM comes first and the rails last.
+proc track_rank {net} {
+    global trim_nodes trim_bits
+    set tail [string index [lindex [split $net /] end] end]
+    set side [expr {$tail in {P p} ? 0 : ($tail in {N n} ? 2 : 1)}]
+    if {$side == 1} {
+        set role [expr {$net eq "VCM" ? 0 : ($net in {VSS VDD} ? 2 : 1)}]
+    } elseif {$net in $trim_nodes} {
+        set role 2
+    } elseif {[dict exists $trim_bits $net]} {
+        set role [expr {1.0 + [dict get $trim_bits $net] / 1000.0}]
+    } else {
+        set role 0
+    }
+    if {$side == 2} {set role [expr {2 - $role}]}
+    return [expr {$side * 3 + $role}]
+}
+proc side_order {a b} {
+    set difference [expr {[track_rank $a] - [track_rank $b]}]
+    expr {$difference < 0 ? -1 : ($difference > 0 ? 1 : 0)}
+}
+
+# A trim node track may border only a rail, and a trim bit track only a rail, VCM or another
+# bit, because anything else beside them changes a bit weight or loads it from an output. A
+# trim node beside VCM would add to the shunt units and blur their count. A rail shield track
+# goes between any other pair.
+proc shielded {nets} {
+    global trim_nodes trim_bits
+    set result {}
+    set previous {}
+    foreach net $nets {
+        if {$previous ne ""} {
+            set guard 0
+            foreach {a b} [list $previous $net $net $previous] {
+                if {$a in $trim_nodes && $b ni {VSS VDD}} {set guard 1}
+                if {[dict exists $trim_bits $a] && $b ni {VCM VSS VDD} && ![dict exists $trim_bits $b]} {
+                    set guard 1
+                }
+            }
+            if {$guard} {lappend result shield}
+        }
+        lappend result $net
+        set previous $net
+    }
+    return $result
 }
 
 # Each row: tiles with origins, ring box, rail, pins and the nets of its two channels
@@ -559,8 +618,9 @@ foreach net [lsort -command {apply {{a b} {expr {[trunk_rank $a] - [trunk_rank $
 # between the two largest bits, then the level shift node and the output. The trim node must
 # not run beside the summing node, where it would add to the attenuation capacitor, nor beside
 # VCM or an output.
+set quiet_nets {}
 proc side_trunks {side} {
-    global groups
+    global groups quiet_nets
     set other [expr {$side eq "P" ? "N" : "P"}]
     set map [list "{s}" $side "{o}" $other]
     set summing {}
@@ -592,14 +652,16 @@ proc side_trunks {side} {
     set bits [lsort -integer -index 1 $bits]
     foreach bit [lrange $bits 0 end-1] {lappend order [lindex $bit 0]}
     lappend order $node [lindex $bits end 0] {*}$rest $output
+    lappend quiet_nets $summing $node
     return $order
 }
 lappend trunk_nets {*}[lreverse [side_trunks N]] VCM {*}[side_trunks P]
 
-# No shields between trunks: a wider space does the same for less load. A summing node trunk
-# keeps the side halo of the extraction (8 um) clear towards every trunk but VCM, because any
-# signal beside it acts on the gain like a unit capacitor.
-set summing_gap 8.5
+# No shields between trunks: a wider space does the same for less load. The summing node and
+# trim node trunks keep the side halo of the extraction (8 um) clear towards every trunk but
+# VCM. Beside the summing node any signal acts on the gain like a unit capacitor, and beside
+# the trim node a trim bit trunk would add a long run of coupling to that bit alone.
+set quiet_gap 8.5
 set trunk_x [dict create]
 set trunk_w [dict create]
 set cursor 0.0
@@ -608,7 +670,7 @@ foreach net $trunk_nets {
     set width [expr {$net in {VSS VDD} ? 2.0 : 0.6}]
     set gap 1.0
     foreach {a b} [list $previous $net $net $previous] {
-        if {[string match TOP* $a] && $b ne "VCM"} {set gap $summing_gap}
+        if {$a in $quiet_nets && $b ne "VCM"} {set gap $quiet_gap}
     }
     set cursor [expr {$cursor + $gap}]
     dict set trunk_x $net [expr {$cursor + $width / 2.0}]
@@ -706,11 +768,25 @@ proc ring_via {x y} {
 }
 
 # Tracks of one channel; trunk nets run to the trunk on the left
-proc channel {nets pins side first_y} {
+proc channel {nets pins side first_y rail} {
     global track_pitch trunk_x
     set y $first_y
     set step [expr {$side eq "up" ? $track_pitch : -$track_pitch}]
+    set far {}
+    foreach pin $pins {
+        if {[lindex $pin 3] eq $side} {lappend far [lindex $pin 1]}
+    }
+    set far [expr {[tcl::mathfunc::max {*}$far] + 0.3}]
     foreach net $nets {
+        # Shield on the rail over the whole channel
+        if {$net eq "shield"} {
+            set tx [dict get $trunk_x $rail]
+            rect via3 [expr {$tx - 0.2}] [expr {$y - 0.2}] [expr {$tx + 0.2}] [expr {$y + 0.2}]
+            rect m3 [expr {$tx - 0.35}] [expr {$y - 0.23}] $far [expr {$y + 0.23}]
+            reach $rail $y
+            set y [expr {$y + $step}]
+            continue
+        }
         set xs {}
         foreach pin $pins {
             lassign $pin pin_net x start pin_side
@@ -741,8 +817,8 @@ proc channel {nets pins side first_y} {
 set y_base 0.0
 foreach row $placed {
     lassign [dict get $row inner] ix0 iy0 ix1 iy1
-    set down [dict get $row down]
-    set up [dict get $row up]
+    set down [shielded [dict get $row down]]
+    set up [shielded [dict get $row up]]
     set ring_bottom [expr {$iy0 - $ring_width}]
     set ring_top [expr {$iy1 + $ring_width}]
     set local_bottom [expr {$ring_bottom - 0.8 - max(0, [llength $down] - 1) * $track_pitch - 0.5}]
@@ -769,8 +845,8 @@ foreach row $placed {
     lappend pins [list [dict get $row rail] $x [expr {$y - 0.2}] up]
 
     # Channels above and below
-    set top [channel $up $pins up [expr {$ring_top + $dy + 0.8}]]
-    channel $down $pins down [expr {$ring_bottom + $dy - 0.8}]
+    set top [channel $up $pins up [expr {$ring_top + $dy + 0.8}] [dict get $row rail]]
+    channel $down $pins down [expr {$ring_bottom + $dy - 0.8}] [dict get $row rail]
     set y_base [expr {$top + 0.5 + 1.5}]
 }
 puts "device rows end at y = $y_base um"
