@@ -614,13 +614,17 @@ foreach net [lsort -command {apply {{a b} {expr {[trunk_rank $a] - [trunk_rank $
     lappend trunk_nets $net
 }
 
-# Array trunks of one side outward from VCM: the summing node, the trim bits, the trim node
-# between the two largest bits, then the level shift node and the output. The trim node must
-# not run beside the summing node, where it would add to the attenuation capacitor, nor beside
-# VCM or an output.
+# Array trunks of one side outward from VCM: the summing node, a VSS shield, the trim node,
+# then the level shift node and the output. The trim node must not run beside the summing node,
+# where it would add to the attenuation capacitor, nor beside VCM or an output. The trim bits get
+# trunks of their own on the far side of the array, because a trim bit crossing a summing node
+# trunk reaches the gain directly, about 60 times stronger than through the attenuation
+# capacitor.
 set quiet_nets {}
+set bit_nets {}
+set shields [dict create]
 proc side_trunks {side} {
-    global groups quiet_nets
+    global groups quiet_nets bit_nets shields
     set other [expr {$side eq "P" ? "N" : "P"}]
     set map [list "{s}" $side "{o}" $other]
     set summing {}
@@ -648,19 +652,18 @@ proc side_trunks {side} {
             }
         }
     }
-    set order [list $summing]
-    set bits [lsort -integer -index 1 $bits]
-    foreach bit [lrange $bits 0 end-1] {lappend order [lindex $bit 0]}
-    lappend order $node [lindex $bits end 0] {*}$rest $output
+    foreach bit [lsort -integer -index 1 $bits] {lappend bit_nets [lindex $bit 0]}
     lappend quiet_nets $summing $node
-    return $order
+    dict set shields shield$side [list $summing $node]
+    return [list $summing shield$side $node {*}$rest $output]
 }
 lappend trunk_nets {*}[lreverse [side_trunks N]] VCM {*}[side_trunks P]
 
-# No shields between trunks: a wider space does the same for less load. The summing node and
-# trim node trunks keep the side halo of the extraction (8 um) clear towards every trunk but
-# VCM. Beside the summing node any signal acts on the gain like a unit capacitor, and beside
-# the trim node a trim bit trunk would add a long run of coupling to that bit alone.
+# Elsewhere a wider space between trunks does the same as a shield for less load. The summing
+# node and trim node trunks keep the side halo of the extraction (8 um) clear towards every
+# trunk but VCM. Beside the summing node any signal acts on the gain like a unit capacitor.
+# Between the summing node and the trim node a space alone is not enough, because two long
+# trunks still couple well beyond the halo, where the extraction no longer sees it.
 set quiet_gap 8.5
 set trunk_x [dict create]
 set trunk_w [dict create]
@@ -680,6 +683,29 @@ foreach net $trunk_nets {
 }
 set body_x [expr {$cursor + 2.0}]
 puts "[llength $trunk_nets] trunks, devices from x = $body_x um"
+
+# Unit array extent across, about its centre column
+set columns 34
+set pitch_x 2.84
+set pitch_y 3.48
+set cap_half 1.0
+set contact_half 0.805
+set plate_margin 0.14
+set end_gap 3.98
+set run_half [expr {($columns - 1) / 2.0 * $pitch_x}]
+set xlim [expr {$run_half + $end_gap + $cap_half + $plate_margin}]
+set frame_x [expr {$xlim + 0.5}]
+set array_x [expr {$body_x + 3.0 + $frame_x}]
+
+# Trim bit trunks right of the array, side N nearest, so that no bottom plate exit of one side
+# crosses a trunk of the other
+set cursor [expr {$array_x + $frame_x + 1.5}]
+foreach net [lsort -command {apply {{a b} {expr {[trunk_rank $b] - [trunk_rank $a]}}}} $bit_nets] {
+    dict set trunk_x $net [expr {$cursor + 0.3}]
+    dict set trunk_w $net 0.6
+    lappend trunk_nets $net
+    set cursor [expr {$cursor + 1.6}]
+}
 
 # Drawing of the device rows
 
@@ -767,7 +793,7 @@ proc ring_via {x y} {
     rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
 
-# Tracks of one channel; trunk nets run to the trunk on the left
+# Tracks of one channel; trunk nets run to their trunk on either side
 proc channel {nets pins side first_y rail} {
     global track_pitch trunk_x
     set y $first_y
@@ -801,7 +827,11 @@ proc channel {nets pins side first_y rail} {
         set right [expr {[lindex $xs end] + 0.3}]
         if {[dict exists $trunk_x $net]} {
             set tx [dict get $trunk_x $net]
-            set left [expr {$tx - 0.35}]
+            if {$tx > $right} {
+                set right [expr {$tx + 0.35}]
+            } else {
+                set left [expr {$tx - 0.35}]
+            }
             rect via3 [expr {$tx - 0.2}] [expr {$y - 0.2}] [expr {$tx + 0.2}] [expr {$y + 0.2}]
             reach $net $y
         }
@@ -857,14 +887,6 @@ puts "device rows end at y = $y_base um"
 # all centroids of a side coincide; a group of one unit sits in the centre row. Rows of one
 # top plate net form contiguous bands: the T rows in the middle, then feedback, then level shift,
 # with dummy rows between bands where a P net must stay clear of another.
-
-set columns 34
-set pitch_x 2.84
-set pitch_y 3.48
-set cap_half 1.0
-set contact_half 0.805
-set plate_margin 0.14
-set end_gap 3.98
 
 # Draw one MIM unit centred at x y with its metal4 top contact
 proc mim_unit {x y} {
@@ -970,10 +992,6 @@ set seam [expr {[llength $half_rows] + 1}]
 puts "unit array: [llength $array_rows] rows of up to $columns units"
 
 # Array extent, local: x about the centre column, y about the seam row
-set run_half [expr {($columns - 1) / 2.0 * $pitch_x}]
-set xlim [expr {$run_half + $end_gap + $cap_half + $plate_margin}]
-set frame_x [expr {$xlim + 0.5}]
-set array_x [expr {$body_x + 3.0 + $frame_x}]
 set array_y [expr {$y_base + 3.0 + $seam * $pitch_y + $cap_half + $plate_margin + 0.5}]
 proc row_y {row} {
     global array_y seam pitch_y
@@ -981,7 +999,7 @@ proc row_y {row} {
 }
 set exit_x [expr {$array_x - $frame_x - 1.5}]
 
-# Metal4 at x y down to metal2, which runs left to its trunk
+# Metal4 at x y down to metal2, which runs to its trunk
 proc exit_m4 {net x y} {
     rect m4 [expr {$x - 0.3}] [expr {$y - 0.2}] [expr {$x + 0.3}] [expr {$y + 0.2}]
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
@@ -992,7 +1010,8 @@ proc exit_m4 {net x y} {
 proc exit_m2 {net x y} {
     global trunk_x
     set tx [dict get $trunk_x $net]
-    rect m2 [expr {$tx - 0.3}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    set overhang [expr {$tx > $x ? 0.3 : -0.3}]
+    rect m2 [expr {$tx + $overhang}] [expr {$y - 0.2}] [expr {$x - $overhang * 2.0 / 3.0}] [expr {$y + 0.2}]
     stack24 $tx $y
     reach $net $y
 }
@@ -1037,8 +1056,9 @@ for {set row 0} {$row < [llength $array_rows]} {incr row} {
         }
     }
 
-    # Bottom plate exit on metal2 under the dummies
+    # Bottom plate exit on metal2 under the dummies, towards its trunk
     set vx [expr {$first - $cap_half - 0.39}]
+    if {[dict get $trunk_x $bottom] > $array_x} {set vx [expr {$last + $cap_half + 0.39}]}
     rect via2 [expr {$vx - 0.14}] [expr {$y - 0.14}] [expr {$vx + 0.14}] [expr {$y + 0.14}]
     exit_m2 $bottom $vx $y
 
@@ -1087,6 +1107,20 @@ rect m3 [expr {$tx - 0.5}] [expr {$fy0 - 0.5}] $fx0 [expr {$fy0 + 0.5}]
 rect via3 [expr {$tx - 0.6}] [expr {$fy0 - 0.3}] [expr {$tx + 0.6}] [expr {$fy0 + 0.3}]
 reach VSS $fy0
 
+# Shield trunks over the whole run of the two trunks they part, tied to the frame strap
+dict for {shield guarded} $shields {
+    set low $fy0
+    set high $fy0
+    foreach net $guarded {
+        lassign [dict get $spans $net] bottom top
+        set low [expr {min($low, $bottom)}]
+        set high [expr {max($high, $top)}]
+    }
+    dict set spans $shield [list $low $high]
+    set x [dict get $trunk_x $shield]
+    rect via3 [expr {$x - 0.2}] [expr {$fy0 - 0.2}] [expr {$x + 0.2}] [expr {$fy0 + 0.2}]
+}
+
 # Trunks, labelled with their nets
 set y_top 0.0
 foreach net $trunk_nets {
@@ -1100,6 +1134,7 @@ foreach net $trunk_nets {
     set x [dict get $trunk_x $net]
     set half [expr {[dict get $trunk_w $net] / 2.0}]
     rect m4 [expr {$x - $half}] [expr {$low - 0.8}] [expr {$x + $half}] [expr {$high + 0.8}]
+    if {[dict exists $shields $net]} continue
     name_net $net m4 [expr {$x - $half}] [expr {$low - 0.8}] [expr {$x + $half}] [expr {$low - 0.2}]
 }
 
