@@ -473,15 +473,74 @@ proc tile_extent {tile} {
     return [list $x0 $y0 $x1 $y1]
 }
 
-# Track order in a channel: P side nets, the others, then N side nets, so that the tracks of
-# a differential pair never run side by side
-proc side_order {a b} {
-    set rank {}
-    foreach net [list $a $b] {
-        set tail [string index [lindex [split $net /] end] end]
-        lappend rank [expr {$tail in {P p} ? 0 : ($tail in {N n} ? 2 : 1)}]
+# Trim nets of both sides from the unit table: the node and the bit bottom plates with their
+# unit counts
+set trim_nodes {}
+set trim_bits [dict create]
+foreach {side other} {P N N P} {
+    set map [list "{s}" $side "{o}" $other]
+    foreach group $groups {
+        lassign $group name count top bottom
+        if {$bottom eq "VCM"} {lappend trim_nodes [string map $map $top]}
     }
-    return [expr {[lindex $rank 0] - [lindex $rank 1]}]
+    foreach group $groups {
+        lassign $group name count top bottom
+        set top [string map $map $top]
+        set bottom [string map $map $bottom]
+        if {$top in $trim_nodes && [string match *$side $bottom] && ![string match TOP* $bottom]} {
+            dict set trim_bits $bottom $count
+        }
+    }
+}
+
+# Track order in a channel: P side nets, the others, then N side nets, so that the tracks of
+# a differential pair never run side by side. Within a side the trim node lies next to the
+# others, with its bits outside it in falling weight, and the rest of the side outermost. In
+# the middle VCM comes first and the rails last.
+proc track_rank {net} {
+    global trim_nodes trim_bits
+    set tail [string index [lindex [split $net /] end] end]
+    set side [expr {$tail in {P p} ? 0 : ($tail in {N n} ? 2 : 1)}]
+    if {$side == 1} {
+        set role [expr {$net eq "VCM" ? 0 : ($net in {VSS VDD} ? 2 : 1)}]
+    } elseif {$net in $trim_nodes} {
+        set role 2
+    } elseif {[dict exists $trim_bits $net]} {
+        set role [expr {1.0 + [dict get $trim_bits $net] / 1000.0}]
+    } else {
+        set role 0
+    }
+    if {$side == 2} {set role [expr {2 - $role}]}
+    return [expr {$side * 3 + $role}]
+}
+proc side_order {a b} {
+    set difference [expr {[track_rank $a] - [track_rank $b]}]
+    expr {$difference < 0 ? -1 : ($difference > 0 ? 1 : 0)}
+}
+
+# A trim node track may border only a rail, and a trim bit track only a rail, VCM or another
+# bit, because anything else beside them changes a bit weight or loads it from an output. A
+# trim node beside VCM would add to the shunt units and blur their count. A rail shield track
+# goes between any other pair.
+proc shielded {nets} {
+    global trim_nodes trim_bits
+    set result {}
+    set previous {}
+    foreach net $nets {
+        if {$previous ne ""} {
+            set guard 0
+            foreach {a b} [list $previous $net $net $previous] {
+                if {$a in $trim_nodes && $b ni {VSS VDD}} {set guard 1}
+                if {[dict exists $trim_bits $a] && $b ni {VCM VSS VDD} && ![dict exists $trim_bits $b]} {
+                    set guard 1
+                }
+            }
+            if {$guard} {lappend result shield}
+        }
+        lappend result $net
+        set previous $net
+    }
+    return $result
 }
 
 # Each row: tiles with origins, ring box, rail, pins and the nets of its two channels
@@ -555,12 +614,17 @@ foreach net [lsort -command {apply {{a b} {expr {[trunk_rank $a] - [trunk_rank $
     lappend trunk_nets $net
 }
 
-# Array trunks of one side outward from VCM: the summing node, the trim bits, the trim node
-# between the two largest bits, then the level shift node and the output. The trim node must
-# not run beside the summing node, where it would add to the attenuation capacitor, nor beside
-# VCM or an output.
+# Array trunks of one side outward from VCM: the summing node, a VSS shield, the trim node,
+# then the level shift node and the output. The trim node must not run beside the summing node,
+# where it would add to the attenuation capacitor, nor beside VCM or an output. The trim bits get
+# trunks of their own on the far side of the array, because a trim bit crossing a summing node
+# trunk reaches the gain directly, about 60 times stronger than through the attenuation
+# capacitor.
+set quiet_nets {}
+set bit_nets {}
+set shields [dict create]
 proc side_trunks {side} {
-    global groups
+    global groups quiet_nets bit_nets shields
     set other [expr {$side eq "P" ? "N" : "P"}]
     set map [list "{s}" $side "{o}" $other]
     set summing {}
@@ -588,18 +652,19 @@ proc side_trunks {side} {
             }
         }
     }
-    set order [list $summing]
-    set bits [lsort -integer -index 1 $bits]
-    foreach bit [lrange $bits 0 end-1] {lappend order [lindex $bit 0]}
-    lappend order $node [lindex $bits end 0] {*}$rest $output
-    return $order
+    foreach bit [lsort -integer -index 1 $bits] {lappend bit_nets [lindex $bit 0]}
+    lappend quiet_nets $summing $node
+    dict set shields shield$side [list $summing $node]
+    return [list $summing shield$side $node {*}$rest $output]
 }
 lappend trunk_nets {*}[lreverse [side_trunks N]] VCM {*}[side_trunks P]
 
-# No shields between trunks: a wider space does the same for less load. A summing node trunk
-# keeps the side halo of the extraction (8 um) clear towards every trunk but VCM, because any
-# signal beside it acts on the gain like a unit capacitor.
-set summing_gap 8.5
+# Elsewhere a wider space between trunks does the same as a shield for less load. The summing
+# node and trim node trunks keep the side halo of the extraction (8 um) clear towards every
+# trunk but VCM. Beside the summing node any signal acts on the gain like a unit capacitor.
+# Between the summing node and the trim node a space alone is not enough, because two long
+# trunks still couple well beyond the halo, where the extraction no longer sees it.
+set quiet_gap 8.5
 set trunk_x [dict create]
 set trunk_w [dict create]
 set cursor 0.0
@@ -608,7 +673,7 @@ foreach net $trunk_nets {
     set width [expr {$net in {VSS VDD} ? 2.0 : 0.6}]
     set gap 1.0
     foreach {a b} [list $previous $net $net $previous] {
-        if {[string match TOP* $a] && $b ne "VCM"} {set gap $summing_gap}
+        if {$a in $quiet_nets && $b ne "VCM"} {set gap $quiet_gap}
     }
     set cursor [expr {$cursor + $gap}]
     dict set trunk_x $net [expr {$cursor + $width / 2.0}]
@@ -618,6 +683,29 @@ foreach net $trunk_nets {
 }
 set body_x [expr {$cursor + 2.0}]
 puts "[llength $trunk_nets] trunks, devices from x = $body_x um"
+
+# Unit array extent across, about its centre column
+set columns 34
+set pitch_x 2.84
+set pitch_y 3.48
+set cap_half 1.0
+set contact_half 0.805
+set plate_margin 0.14
+set end_gap 3.98
+set run_half [expr {($columns - 1) / 2.0 * $pitch_x}]
+set xlim [expr {$run_half + $end_gap + $cap_half + $plate_margin}]
+set frame_x [expr {$xlim + 0.5}]
+set array_x [expr {$body_x + 3.0 + $frame_x}]
+
+# Trim bit trunks right of the array, side N nearest, so that no bottom plate exit of one side
+# crosses a trunk of the other
+set cursor [expr {$array_x + $frame_x + 1.5}]
+foreach net [lsort -command {apply {{a b} {expr {[trunk_rank $b] - [trunk_rank $a]}}}} $bit_nets] {
+    dict set trunk_x $net [expr {$cursor + 0.3}]
+    dict set trunk_w $net 0.6
+    lappend trunk_nets $net
+    set cursor [expr {$cursor + 1.6}]
+}
 
 # Drawing of the device rows
 
@@ -705,12 +793,26 @@ proc ring_via {x y} {
     rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
 
-# Tracks of one channel; trunk nets run to the trunk on the left
-proc channel {nets pins side first_y} {
+# Tracks of one channel; trunk nets run to their trunk on either side
+proc channel {nets pins side first_y rail} {
     global track_pitch trunk_x
     set y $first_y
     set step [expr {$side eq "up" ? $track_pitch : -$track_pitch}]
+    set far {}
+    foreach pin $pins {
+        if {[lindex $pin 3] eq $side} {lappend far [lindex $pin 1]}
+    }
+    set far [expr {[tcl::mathfunc::max {*}$far] + 0.3}]
     foreach net $nets {
+        # Shield on the rail over the whole channel
+        if {$net eq "shield"} {
+            set tx [dict get $trunk_x $rail]
+            rect via3 [expr {$tx - 0.2}] [expr {$y - 0.2}] [expr {$tx + 0.2}] [expr {$y + 0.2}]
+            rect m3 [expr {$tx - 0.35}] [expr {$y - 0.23}] $far [expr {$y + 0.23}]
+            reach $rail $y
+            set y [expr {$y + $step}]
+            continue
+        }
         set xs {}
         foreach pin $pins {
             lassign $pin pin_net x start pin_side
@@ -725,7 +827,11 @@ proc channel {nets pins side first_y} {
         set right [expr {[lindex $xs end] + 0.3}]
         if {[dict exists $trunk_x $net]} {
             set tx [dict get $trunk_x $net]
-            set left [expr {$tx - 0.35}]
+            if {$tx > $right} {
+                set right [expr {$tx + 0.35}]
+            } else {
+                set left [expr {$tx - 0.35}]
+            }
             rect via3 [expr {$tx - 0.2}] [expr {$y - 0.2}] [expr {$tx + 0.2}] [expr {$y + 0.2}]
             reach $net $y
         }
@@ -741,8 +847,8 @@ proc channel {nets pins side first_y} {
 set y_base 0.0
 foreach row $placed {
     lassign [dict get $row inner] ix0 iy0 ix1 iy1
-    set down [dict get $row down]
-    set up [dict get $row up]
+    set down [shielded [dict get $row down]]
+    set up [shielded [dict get $row up]]
     set ring_bottom [expr {$iy0 - $ring_width}]
     set ring_top [expr {$iy1 + $ring_width}]
     set local_bottom [expr {$ring_bottom - 0.8 - max(0, [llength $down] - 1) * $track_pitch - 0.5}]
@@ -769,8 +875,8 @@ foreach row $placed {
     lappend pins [list [dict get $row rail] $x [expr {$y - 0.2}] up]
 
     # Channels above and below
-    set top [channel $up $pins up [expr {$ring_top + $dy + 0.8}]]
-    channel $down $pins down [expr {$ring_bottom + $dy - 0.8}]
+    set top [channel $up $pins up [expr {$ring_top + $dy + 0.8}] [dict get $row rail]]
+    channel $down $pins down [expr {$ring_bottom + $dy - 0.8}] [dict get $row rail]
     set y_base [expr {$top + 0.5 + 1.5}]
 }
 puts "device rows end at y = $y_base um"
@@ -781,14 +887,6 @@ puts "device rows end at y = $y_base um"
 # all centroids of a side coincide; a group of one unit sits in the centre row. Rows of one
 # top plate net form contiguous bands: the T rows in the middle, then feedback, then level shift,
 # with dummy rows between bands where a P net must stay clear of another.
-
-set columns 34
-set pitch_x 2.84
-set pitch_y 3.48
-set cap_half 1.0
-set contact_half 0.805
-set plate_margin 0.14
-set end_gap 3.98
 
 # Draw one MIM unit centred at x y with its metal4 top contact
 proc mim_unit {x y} {
@@ -894,10 +992,6 @@ set seam [expr {[llength $half_rows] + 1}]
 puts "unit array: [llength $array_rows] rows of up to $columns units"
 
 # Array extent, local: x about the centre column, y about the seam row
-set run_half [expr {($columns - 1) / 2.0 * $pitch_x}]
-set xlim [expr {$run_half + $end_gap + $cap_half + $plate_margin}]
-set frame_x [expr {$xlim + 0.5}]
-set array_x [expr {$body_x + 3.0 + $frame_x}]
 set array_y [expr {$y_base + 3.0 + $seam * $pitch_y + $cap_half + $plate_margin + 0.5}]
 proc row_y {row} {
     global array_y seam pitch_y
@@ -905,7 +999,7 @@ proc row_y {row} {
 }
 set exit_x [expr {$array_x - $frame_x - 1.5}]
 
-# Metal4 at x y down to metal2, which runs left to its trunk
+# Metal4 at x y down to metal2, which runs to its trunk
 proc exit_m4 {net x y} {
     rect m4 [expr {$x - 0.3}] [expr {$y - 0.2}] [expr {$x + 0.3}] [expr {$y + 0.2}]
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
@@ -916,7 +1010,8 @@ proc exit_m4 {net x y} {
 proc exit_m2 {net x y} {
     global trunk_x
     set tx [dict get $trunk_x $net]
-    rect m2 [expr {$tx - 0.3}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    set overhang [expr {$tx > $x ? 0.3 : -0.3}]
+    rect m2 [expr {$tx + $overhang}] [expr {$y - 0.2}] [expr {$x - $overhang * 2.0 / 3.0}] [expr {$y + 0.2}]
     stack24 $tx $y
     reach $net $y
 }
@@ -961,8 +1056,9 @@ for {set row 0} {$row < [llength $array_rows]} {incr row} {
         }
     }
 
-    # Bottom plate exit on metal2 under the dummies
+    # Bottom plate exit on metal2 under the dummies, towards its trunk
     set vx [expr {$first - $cap_half - 0.39}]
+    if {[dict get $trunk_x $bottom] > $array_x} {set vx [expr {$last + $cap_half + 0.39}]}
     rect via2 [expr {$vx - 0.14}] [expr {$y - 0.14}] [expr {$vx + 0.14}] [expr {$y + 0.14}]
     exit_m2 $bottom $vx $y
 
@@ -1011,6 +1107,20 @@ rect m3 [expr {$tx - 0.5}] [expr {$fy0 - 0.5}] $fx0 [expr {$fy0 + 0.5}]
 rect via3 [expr {$tx - 0.6}] [expr {$fy0 - 0.3}] [expr {$tx + 0.6}] [expr {$fy0 + 0.3}]
 reach VSS $fy0
 
+# Shield trunks over the whole run of the two trunks they part, tied to the frame strap
+dict for {shield guarded} $shields {
+    set low $fy0
+    set high $fy0
+    foreach net $guarded {
+        lassign [dict get $spans $net] bottom top
+        set low [expr {min($low, $bottom)}]
+        set high [expr {max($high, $top)}]
+    }
+    dict set spans $shield [list $low $high]
+    set x [dict get $trunk_x $shield]
+    rect via3 [expr {$x - 0.2}] [expr {$fy0 - 0.2}] [expr {$x + 0.2}] [expr {$fy0 + 0.2}]
+}
+
 # Trunks, labelled with their nets
 set y_top 0.0
 foreach net $trunk_nets {
@@ -1024,6 +1134,7 @@ foreach net $trunk_nets {
     set x [dict get $trunk_x $net]
     set half [expr {[dict get $trunk_w $net] / 2.0}]
     rect m4 [expr {$x - $half}] [expr {$low - 0.8}] [expr {$x + $half}] [expr {$high + 0.8}]
+    if {[dict exists $shields $net]} continue
     name_net $net m4 [expr {$x - $half}] [expr {$low - 0.8}] [expr {$x + $half}] [expr {$low - 0.2}]
 }
 
