@@ -169,11 +169,11 @@ XUP71 TP OUTN sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XUP72 TP OUTN sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XUP73 TP OUTN sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XUP74 TP OUTN sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XUP75 TP OUTN sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XUP76 TP OUTN sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XUP77 TP OUTN sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XUP78 TP OUTN sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 * shunt to VCM, side P
-XUP75 TP VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUP76 TP VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUP77 TP VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUP78 TP VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XUP79 TP VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XUP80 TP VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XUP81 TP VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -498,11 +498,11 @@ XUN71 TN OUTP sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XUN72 TN OUTP sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XUN73 TN OUTP sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XUN74 TN OUTP sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XUN75 TN OUTP sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XUN76 TN OUTP sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XUN77 TN OUTP sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XUN78 TN OUTP sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 * shunt to VCM, side N
-XUN75 TN VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUN76 TN VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUN77 TN VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XUN78 TN VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XUN79 TN VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XUN80 TN VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XUN81 TN VCM sky130_fd_pr__cap_mim_m3_1 w=2 l=2
