@@ -311,6 +311,7 @@ proc matched_row {first second} {
 
 set role [dict create]
 set others {n {} p {}}
+set trim_switches {P {n {} p {}} N {n {} p {}}}
 set resistors {}
 set mims {}
 foreach device $devices {
@@ -321,7 +322,9 @@ foreach device $devices {
         continue
     }
     set kind [polarity $model]
-    if {$kind ne ""} {
+    if {$kind ne "" && [regexp {^XT\d+([PN])[OV]/} [dict get $device name] -> side]} {
+        dict with trim_switches $side {lappend $kind $device}
+    } elseif {$kind ne ""} {
         dict lappend others $kind $device
     } elseif {[string match "res_high_po*" $model]} {
         lappend resistors $device
@@ -419,6 +422,21 @@ foreach device $mims {
 }
 if {[llength $current]} {lappend rows [list m $current]}
 lappend rows {*}$amplifier_rows {*}$switch_rows
+
+# Trim switch tiles of each side, n and p
+set trim_tiles [dict create]
+set trim_gates {}
+foreach side {P N} {
+    foreach kind {n p} {
+        set tiles {}
+        foreach device [dict get $trim_switches $side $kind] {
+            lappend tiles {*}[fingers $device]
+            set gate [lindex [dict get $device nets] 1]
+            if {$gate ni $trim_gates} {lappend trim_gates $gate}
+        }
+        dict set trim_tiles $side $kind $tiles
+    }
+}
 
 # Start the top cell
 load mdac_core
@@ -544,8 +562,8 @@ proc shielded {nets} {
 }
 
 # Each row: tiles with origins, ring box, rail, pins and the nets of its two channels
-set placed {}
-foreach row $rows {
+proc plan_row {row} {
+    global ring_width ring_margin tile_gap
     lassign $row kind list
     set rail [expr {$kind eq "p" ? "VDD" : "VSS"}]
     set cursor [expr {$ring_width + $ring_margin}]
@@ -572,11 +590,18 @@ foreach row $rows {
     }
     set up [lsort -command side_order $up]
     set down [lsort -command side_order $down]
-    lappend placed [dict create kind $kind rail $rail tiles $list origins $origins inner $inner \
-        pins $pins up $up down $down]
     set names {}
     foreach tile $list {lappend names [string map {XOTA/ ""} [dict get $tile device]]}
-    puts "row [llength $placed] ($kind): $names"
+    puts "row ($kind): $names"
+    return [dict create kind $kind rail $rail tiles $list origins $origins inner $inner \
+        pins $pins up $up down $down]
+}
+set placed {}
+foreach row $rows {lappend placed [plan_row $row]}
+
+set trim_rows [dict create]
+dict for {side kinds} $trim_tiles {
+    dict for {kind tiles} $kinds {dict lappend trim_rows $side [plan_row [list $kind $tiles]]}
 }
 
 # Nets that need a vertical trunk: ports, array nets and nets of more than one channel
@@ -604,7 +629,7 @@ proc trunk_rank {net} {
 }
 set device_nets {}
 foreach net $ports {
-    if {$net ni {VSS VDD} && $net ni $array_nets} {lappend device_nets $net}
+    if {$net ni {VSS VDD} && $net ni $array_nets && $net ni $trim_gates} {lappend device_nets $net}
 }
 dict for {net count} $uses {
     if {$count > 1 && $net ni $device_nets && $net ni {VSS VDD} && $net ni $array_nets} {lappend device_nets $net}
@@ -697,8 +722,10 @@ set xlim [expr {$run_half + $end_gap + $cap_half + $plate_margin}]
 set frame_x [expr {$xlim + 0.5}]
 set array_x [expr {$body_x + 3.0 + $frame_x}]
 
-# Trim bit trunks right of the array, side N nearest, so that no bottom plate exit of one side
-# crosses a trunk of the other
+# Right of the array: short trim bit trunks, side N nearest, so that no bottom plate exit of one
+# side crosses a trunk of the other, then local trunks of the trim switches and the switches
+# themselves. A trim bit net is kept to a few um, because a set bit hangs all of its wiring on
+# the output and every bit then weighs about the same amount more.
 set cursor [expr {$array_x + $frame_x + 1.5}]
 foreach net [lsort -command {apply {{a b} {expr {[trunk_rank $b] - [trunk_rank $a]}}}} $bit_nets] {
     dict set trunk_x $net [expr {$cursor + 0.3}]
@@ -706,6 +733,25 @@ foreach net [lsort -command {apply {{a b} {expr {[trunk_rank $b] - [trunk_rank $
     lappend trunk_nets $net
     set cursor [expr {$cursor + 1.6}]
 }
+
+# Local trunks of the shared nets, joined below the array to their own trunks on the left
+set local_nets {VSS OUTN VCM OUTP VDD}
+set local_x [dict create]
+foreach net $local_nets {
+    set width [expr {$net in {VSS VDD} ? 1.0 : 0.6}]
+    set cursor [expr {$cursor + 1.0}]
+    dict set local_x $net [expr {$cursor + $width / 2.0}]
+    dict set trunk_w "local $net" $width
+    set cursor [expr {$cursor + $width}]
+}
+foreach net $trim_gates {
+    set cursor [expr {$cursor + 1.0}]
+    dict set trunk_x $net [expr {$cursor + 0.3}]
+    dict set trunk_w $net 0.6
+    lappend trunk_nets $net
+    set cursor [expr {$cursor + 0.6}]
+}
+set trim_x [expr {$cursor + 2.0}]
 
 # Drawing of the device rows
 
@@ -844,8 +890,9 @@ proc channel {nets pins side first_y rail} {
     return [expr {$y - $step}]
 }
 
-set y_base 0.0
-foreach row $placed {
+# Draw one planned row with its lower channel from y_base, and return the next free y
+proc draw_row {row body_x y_base} {
+    global ring_width track_pitch
     lassign [dict get $row inner] ix0 iy0 ix1 iy1
     set down [shielded [dict get $row down]]
     set up [shielded [dict get $row up]]
@@ -877,8 +924,11 @@ foreach row $placed {
     # Channels above and below
     set top [channel $up $pins up [expr {$ring_top + $dy + 0.8}] [dict get $row rail]]
     channel $down $pins down [expr {$ring_bottom + $dy - 0.8}] [dict get $row rail]
-    set y_base [expr {$top + 0.5 + 1.5}]
+    return [expr {$top + 0.5 + 1.5}]
 }
+
+set y_base 0.0
+foreach row $placed {set y_base [draw_row $row $body_x $y_base]}
 puts "device rows end at y = $y_base um"
 
 # Unit array
@@ -992,7 +1042,8 @@ set seam [expr {[llength $half_rows] + 1}]
 puts "unit array: [llength $array_rows] rows of up to $columns units"
 
 # Array extent, local: x about the centre column, y about the seam row
-set array_y [expr {$y_base + 3.0 + $seam * $pitch_y + $cap_half + $plate_margin + 0.5}]
+set join_y [expr {$y_base + 0.8}]
+set array_y [expr {$join_y + [llength $local_nets] * $track_pitch + 2.2 + $seam * $pitch_y + $cap_half + $plate_margin + 0.5}]
 proc row_y {row} {
     global array_y seam pitch_y
     return [expr {$array_y + ($row - $seam) * $pitch_y}]
@@ -1087,7 +1138,70 @@ dict for {key members} $bands {
     exit_m4 $net $exit_x $gap
 }
 
-# Frame on VSS around the array, substrate ring under it
+# Trim switch rows
+# The n row sits just below a side's trim bit rows and the p row just above, with their upper
+# channels clear of the bit rows. A trim bit track must not pass another bit's exit pad on its
+# way to its trunk. Their channels use local trunks of the shared nets, whose spans are kept
+# apart from those of the left trunks.
+
+# Heights above the row's base of its first and last upper track
+proc upper_tracks {row} {
+    global ring_width track_pitch
+    lassign [dict get $row inner] ix0 iy0 ix1 iy1
+    set down [llength [shielded [dict get $row down]]]
+    set up [llength [shielded [dict get $row up]]]
+    set bottom [expr {$iy0 - $ring_width - 0.8 - max(0, $down - 1) * $track_pitch - 0.5}]
+    set first [expr {$iy1 + $ring_width + 0.8 - $bottom}]
+    return [list $first [expr {$first + ($up - 1) * $track_pitch}]]
+}
+
+set left_x [dict create]
+set left_spans [dict create]
+foreach net $local_nets {
+    dict set left_x $net [dict get $trunk_x $net]
+    dict set trunk_x $net [dict get $local_x $net]
+    if {[dict exists $spans $net]} {
+        dict set left_spans $net [dict get $spans $net]
+        dict unset spans $net
+    }
+}
+foreach side {P N} {
+    set ys {}
+    for {set row 0} {$row < [llength $array_rows]} {incr row} {
+        set entry [lindex $array_rows $row]
+        if {$entry ne "dummy" && [lindex $entry 1] in $bit_nets && [string match *$side [lindex $entry 1]]} {
+            lappend ys [row_y $row]
+        }
+    }
+    set clear [expr {$cap_half + $plate_margin + 0.5}]
+    lassign [dict get $trim_rows $side] lower upper
+    draw_row $lower $trim_x [expr {[tcl::mathfunc::min {*}$ys] - $clear - [lindex [upper_tracks $lower] 1]}]
+    draw_row $upper $trim_x [expr {[tcl::mathfunc::max {*}$ys] + $clear - [lindex [upper_tracks $upper] 0]}]
+}
+set local_spans [dict create]
+foreach net $local_nets {
+    dict set trunk_x $net [dict get $left_x $net]
+    dict set local_spans $net [dict get $spans $net]
+    dict unset spans $net
+    if {[dict exists $left_spans $net]} {dict set spans $net [dict get $left_spans $net]}
+}
+
+# Joins below the array from the left trunks to the local ones
+set y $join_y
+foreach net $local_nets {
+    if {$net eq "VSS"} continue
+    set x0 [dict get $left_x $net]
+    set x1 [dict get $local_x $net]
+    rect m3 [expr {$x0 - 0.35}] [expr {$y - 0.23}] [expr {$x1 + 0.35}] [expr {$y + 0.23}]
+    foreach x [list $x0 $x1] {
+        rect via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    }
+    reach $net $y
+    lassign [dict get $local_spans $net] low high
+    dict set local_spans $net [list [expr {min($low, $y)}] $high]
+    set y [expr {$y + $track_pitch}]
+}
+
 set fx0 [expr {$array_x - $frame_x}]
 set fx1 [expr {$array_x + $frame_x}]
 set fy0 [expr {[row_y 0] - $cap_half - $plate_margin - 0.5}]
@@ -1106,6 +1220,13 @@ set tx [dict get $trunk_x VSS]
 rect m3 [expr {$tx - 0.5}] [expr {$fy0 - 0.5}] $fx0 [expr {$fy0 + 0.5}]
 rect via3 [expr {$tx - 0.6}] [expr {$fy0 - 0.3}] [expr {$tx + 0.6}] [expr {$fy0 + 0.3}]
 reach VSS $fy0
+
+# Local VSS trunk tied to the frame
+set tx [dict get $local_x VSS]
+rect m3 $fx1 [expr {$fy0 - 0.5}] [expr {$tx + 0.5}] [expr {$fy0 + 0.5}]
+rect via3 [expr {$tx - 0.3}] [expr {$fy0 - 0.3}] [expr {$tx + 0.3}] [expr {$fy0 + 0.3}]
+lassign [dict get $local_spans VSS] low high
+dict set local_spans VSS [list [expr {min($low, $fy0)}] $high]
 
 # Shield trunks over the whole run of the two trunks they part, tied to the frame strap
 dict for {shield guarded} $shields {
@@ -1136,6 +1257,14 @@ foreach net $trunk_nets {
     rect m4 [expr {$x - $half}] [expr {$low - 0.8}] [expr {$x + $half}] [expr {$high + 0.8}]
     if {[dict exists $shields $net]} continue
     name_net $net m4 [expr {$x - $half}] [expr {$low - 0.8}] [expr {$x + $half}] [expr {$low - 0.2}]
+}
+
+# Local trunks
+dict for {net span} $local_spans {
+    lassign $span low high
+    set x [dict get $local_x $net]
+    set half [expr {[dict get $trunk_w "local $net"] / 2.0}]
+    rect m4 [expr {$x - $half}] [expr {$low - 0.8}] [expr {$x + $half}] [expr {$high + 0.8}]
 }
 
 # Write the layout
