@@ -723,16 +723,23 @@ set frame_x [expr {$xlim + 0.5}]
 set array_x [expr {$body_x + 3.0 + $frame_x}]
 
 # Right of the array: short trim bit trunks, side N nearest, so that no bottom plate exit of one
-# side crosses a trunk of the other, then local trunks of the trim switches and the switches
-# themselves. A trim bit net is kept to a few um, because a set bit hangs all of its wiring on
-# the output and every bit then weighs about the same amount more.
+# side crosses a trunk of the other, then the trim switches and their other trunks. A trim bit
+# net is kept to a few um, because a set bit hangs all of its wiring on the output and every
+# bit then weighs about the same amount more.
 set cursor [expr {$array_x + $frame_x + 1.5}]
 foreach net [lsort -command {apply {{a b} {expr {[trunk_rank $b] - [trunk_rank $a]}}}} $bit_nets] {
     dict set trunk_x $net [expr {$cursor + 0.3}]
     dict set trunk_w $net 0.6
     lappend trunk_nets $net
-    set cursor [expr {$cursor + 1.6}]
+    set cursor [expr {$cursor + 2.6}]
 }
+set trim_x [expr {$cursor + 1.0}]
+set width 0.0
+dict for {side rows} $trim_rows {
+    foreach row $rows {set width [expr {max($width, [lindex [dict get $row inner] 2])}]}
+}
+set cursor [expr {$trim_x + $width + $ring_width + 3.0}]
+puts "trim switches from x = $trim_x um"
 
 # Local trunks of the shared nets, joined below the array to their own trunks on the left
 set local_nets {VSS OUTN VCM OUTP VDD}
@@ -751,7 +758,6 @@ foreach net $trim_gates {
     lappend trunk_nets $net
     set cursor [expr {$cursor + 0.6}]
 }
-set trim_x [expr {$cursor + 2.0}]
 
 # Drawing of the device rows
 
@@ -854,7 +860,8 @@ proc channel {nets pins side first_y rail} {
         if {$net eq "shield"} {
             set tx [dict get $trunk_x $rail]
             rect via3 [expr {$tx - 0.2}] [expr {$y - 0.2}] [expr {$tx + 0.2}] [expr {$y + 0.2}]
-            rect m3 [expr {$tx - 0.35}] [expr {$y - 0.23}] $far [expr {$y + 0.23}]
+            set end [expr {$tx > $far ? $tx + 0.35 : $tx - 0.35}]
+            rect m3 $end [expr {$y - 0.23}] $far [expr {$y + 0.23}]
             reach $rail $y
             set y [expr {$y + $step}]
             continue
