@@ -29,7 +29,7 @@ def staircase(run, corner):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4.5), sharex=True)
     top.plot(levels, codes, "o-")
     top.set_ylabel("DOUT")
-    top.set_title(f"Staircase, schematic, {corner}")
+    top.set_title(f"Staircase, {corner}, MDAC core extracted")
     bottom.stem(levels, codes - (offset + gain * levels))
     bottom.axhline(1.5, color="r", lw=0.8)
     bottom.axhline(-1.5, color="r", lw=0.8)
@@ -43,7 +43,8 @@ def residue(run, corners):
     figure, axis = plt.subplots(figsize=(5, 3.5))
     for corner in corners:
         log = run / "spec" / "residue" / corner / "command.log"
-        data = points(log, r"input\s+([-+][\d.]+) mV: residue ([-+][\d.]+) V")
+        data = points(log, r"(?m)^input\s+([-+][\d.]+) mV: residue ([-+][\d.]+) V")
+        data = data[np.argsort(data[:, 0])]
         levels, outputs = data[:, 0] * 1e-3, data[:, 1]
         gain, offset = np.polyfit(levels, outputs, 1)
         axis.plot(levels * 1e3, 100 * (outputs - offset - gain * levels), "o-", label=corner)
@@ -51,7 +52,25 @@ def residue(run, corners):
     axis.axhline(-0.1, color="r", lw=0.8)
     axis.set_xlabel("input (mV)")
     axis.set_ylabel("line error (% of fine FS)")
-    axis.set_title("MDAC residue at the end of amplify, schematic")
+    axis.set_title("MDAC residue at the end of amplify, extracted core")
+    axis.legend()
+    figure.tight_layout()
+    return figure
+
+
+def trim(run, corners):
+    figure, axis = plt.subplots(figsize=(5, 3.5))
+    for corner in corners:
+        log = run / "spec" / "trim" / corner / "command.log"
+        data = points(log, r"trim code\s+(\d+): gain ([\d.]+) from the bit weights")
+        measured = points(log, r"trim code\s+(\d+): gain ([\d.]+)\n")
+        line, = axis.plot(data[:, 0], data[:, 1], "-", label=corner)
+        axis.plot(measured[:, 0], measured[:, 1], "o", color=line.get_color())
+    for bound in (16 * 0.97, 16 * 1.03):
+        axis.axhline(bound, color="r", lw=0.8)
+    axis.set_xlabel("trim code")
+    axis.set_ylabel("interstage gain")
+    axis.set_title("Gain trim, extracted core (dots measured)")
     axis.legend()
     figure.tight_layout()
     return figure
@@ -64,7 +83,8 @@ def main():
     print(f"plots from {run}")
     staircase(run, "tt").savefig(ROOT / "doc" / "staircase.png", dpi=90)
     residue(run, ["tt", "ss_cold", "ff_hot"]).savefig(ROOT / "doc" / "residue.png", dpi=90)
-    print("wrote doc/staircase.png and doc/residue.png")
+    trim(run, ["tt", "ss_cold", "ff_hot"]).savefig(ROOT / "doc" / "trim.png", dpi=90)
+    print("wrote doc/staircase.png, doc/residue.png and doc/trim.png")
 
 
 if __name__ == "__main__":

@@ -23,44 +23,68 @@ digital weight. The macro runs from 1.71 to 1.89 V over -40 to 85 C.
 
 ## Results
 
-Every figure comes from the schematic: no block is drawn yet, and the real-number model is not built
-yet. Each row names its locked or project row in `signoff/`. The figures are from the sign-off run of commit 930e960 (CI on a clean clone, 2026-12-20),
-the whole `signoff run signoff/reunite.toml` on a clean clone at the three corners (tt: 1.8 V, 27 C;
-ss_cold: ss, 1.71 V, -40 C; ff_hot: ff, 1.89 V, 85 C), with fixed-seed mismatch samples at tt.
+The MDAC core (OTA, CMFB, CLS network, feedback, attenuation, trim and shunt capacitors) is drawn in Magic,
+and every bench that holds it simulates its extracted netlist (capacitance only). The other blocks are
+schematics with the kit's junction areas and estimated wire loads, and the real-number model is not built
+yet. Each row names its locked or project row in `signoff/`. The figures are from the CI run of commit d3a8a60 (`.ci/run` on a clean clone with an empty HOME, 2026-12-20): the whole
+`signoff run` of both configurations at the three corners (tt: 1.8 V, 27 C; ss_cold: ss, 1.71 V, -40 C;
+ff_hot: ff, 1.89 V, 85 C), with fixed-seed mismatch samples at tt.
 
-| Row | Figure | Limit | tt | ss_cold | ff_hot | Mismatch at tt |
-|---|---|---|---|---|---|---|
-| staircase_typical | code error after trim (LSB) | 1.5 max | 0.40 | | | |
-| staircase_corners | code error, trim code from 27 C (LSB) | 3 max | 0.40 | 0.68 | 0.40 | |
-| residue_linearity | residue line error (% fine FS) | 0.1 max | 0.022 | 0.080 | 0.088 | |
-| trim_range | trim reach (%) | 3 min | 3.05 | 3.21 | 3.0008 | |
-| trim_gain_error | gain error after the search (%) | 0.15 max | | | | 0.101 worst of 20 |
-| comparator_offset | coarse comparator offset (mV) | +-10 | | | | -6.60 to +5.86 (mean +- 3 sigma, 30) |
-| power | supply power with logic (mW) | 2.4 max | 0.82 | | | |
-| ota_phase_margin | differential loop phase margin (deg) | 60 min | 93.4 | 95.9 | 93.9 | |
-| cmfb_phase_margin | common-mode loop phase margin (deg) | 45 min | 90.0 | 99.2 | 88.2 | |
-| bias_startup | bias settling after a 10 us ramp (us) | 5 max | 0.39 | 0.50 | 0.40 | |
-| bias_startup_slow (project) | bias settling on a 10 ms ramp (us) | 1000 max | 423 | 546 | 423 | |
-| redundancy_peak (project) | MDAC output at the shifted coarse trip point (V) | 0.5 max | | | | 0.314 worst of 20 |
-| comparator_decision (project) | strobe to ready at 1 mV (ns) | 3 max | 1.00 | 1.24 | 0.85 | |
-| comparator_ready_reset (project) | ready during reset (share of vdd) | 0.1 max | 6e-5 | 7e-5 | 7e-5 | |
-| sndr_model, sndr_model_stretch | model SNDR (dB) | 56 min, 59 stretch | not built | | | |
-| model_agreement | model against transistors (LSB) | 1 max | not built | | | |
-| logic_bench, logic_reset | logic bench and reset test | 0 max | not built | | | |
-| flow_routing, flow_setup_slack, flow_hold_slack | stock flow on the logic | 0 max, 0 min | not built | | | |
+| Row | Figure | Limit | tt | ss_cold | ff_hot | Mismatch at tt | Source |
+|---|---|---|---|---|---|---|---|
+| staircase_typical | code error after trim (LSB) | 1.5 max | 0.40 | | | | extracted MDAC core |
+| staircase_corners | code error, trim code from 27 C (LSB) | 3 max | 0.40 | 0.57 | 0.40 | | extracted MDAC core |
+| residue_linearity | residue line error (% fine FS) | 0.1 max | 0.0062 | 0.058 | 0.025 | | extracted MDAC core |
+| trim_range | trim reach (%) | 3 min | 3.49 | 3.84 | 3.27 | | extracted MDAC core |
+| trim_gain_error | gain error after the search (%) | 0.15 max | | | | 0.115 worst of 20 | extracted MDAC core |
+| comparator_offset | coarse comparator offset (mV) | +-10 | | | | -6.54 to +5.83 (mean +- 3 sigma, 30) | schematic |
+| power | supply power with logic (mW) | 2.4 max | 0.86 | | | | extracted MDAC core |
+| ota_phase_margin | differential loop phase margin (deg) | 60 min | 91.8 | 92.7 | 92.3 | | extracted MDAC core |
+| cmfb_phase_margin | common-mode loop phase margin (deg) | 45 min | 97.8 | 97.9 | 98.4 | | extracted MDAC core |
+| bias_startup | bias settling after a 10 us ramp (us) | 5 max | 0.39 | 0.50 | 0.40 | | schematic |
+| bias_startup_slow (project) | bias settling on a 10 ms ramp (us) | 1000 max | 423 | 546 | 423 | | schematic |
+| redundancy_peak (project) | MDAC output at the shifted coarse trip point (V) | 0.5 max | | | | 0.336 worst of 20 | extracted MDAC core |
+| comparator_decision (project) | strobe to ready at 1 mV (ns) | 3 max | 1.00 | 1.26 | 0.85 | | schematic |
+| comparator_ready_reset (project) | ready during reset (share of vdd) | 0.1 max | 6e-5 | 8e-5 | 7e-5 | | schematic |
+| ota_headroom (project) | smallest OTA saturation margin at +-0.47 V residue (mV) | 100 min at ss_cold | | 104.5 | | | extracted MDAC core |
+| ota_gain (mdac_core) | OTA open-loop DC gain (dB) | 50 min | 62.4 | 63.8 | 60.3 | | extracted MDAC core |
+| mdac_core DRC, LVS | KLayout and Magic DRC errors, LVS | 0, match | 0, match | | | | layout |
+| sndr_model, sndr_model_stretch | model SNDR (dB) | 56 min, 59 stretch | not built | | | | |
+| model_agreement | model against transistors (LSB) | 1 max | not built | | | | |
+| logic_bench, logic_reset | logic bench and reset test | 0 max | not built | | | | |
+| flow_routing, flow_setup_slack, flow_hold_slack | stock flow on the logic | 0 max, 0 min | not built | | | | |
 
-The power splits into 0.74 mW for the analog blocks, taken from the supply current of the transient over two
-conversions, and 0.08 mW for the logic, an OpenSTA estimate on the synthesised netlist at a stated switching
-activity. The verdict of that run is SIGNOFF OPEN: every row that fails is a part not built yet, and
-`signoff/pending` lists each one.
+The search on transistors reads the MDAC output, not output codes: it applies two DC levels 25 mV apart
+inside coarse code 16 and takes the gain from the change of the residue. The tester's search on output codes
+belongs to the real-number model. The staircase figure can show a code error from the coarse decisions, the
+fine SAR and the logic, but not a gain error: its ten levels sit at fixed places inside their coarse steps,
+so an interstage gain error e moves a code by at most 16 e LSB, and a gain error of several percent still
+passes. The gain is held by the trim rows.
 
-That CI run (`.ci/run` with an empty HOME, build, 46 tests and the whole sign-off) took 23 min 2 s of wall
-time and 173 core minutes of CPU (user and system time of every process) on this 8-core machine. Four
-clean-clone runs of the same circuits gave the same figures and took 140, 172, 164 and 173 core minutes,
-because the speed of this machine varied between them, so the plan's budget of 150 core minutes is met only in
-the fastest run. The staircase bench takes 14 to 17 core minutes a corner, the redundancy bench about 2.2 a
-sample and the trim bench about 1.8 a run. A machine with 2 cores would need about 85 minutes of wall time,
-within CI's 120.
+The verdict of `signoff/reunite.toml` in that run is SIGNOFF OPEN: every row that fails is a part not built
+yet, and `signoff/pending` lists each one. The verdict of `signoff/mdac_core.toml` (DRC, LVS, extraction and
+the OTA gain row on the drawn core alone) is SIGNOFF PASS. Both planted faults of this stage were caught: the
+bias start-up gate on the wrong net fails bias_startup, and the layout's centre unit on trim bit 1's nets
+fails LVS. The power splits into 0.76 mW for the analog blocks, from the supply current of the transient, and
+0.10 mW for the logic, an OpenSTA estimate on the synthesised netlist at a stated switching activity. The
+headroom row runs at ss_cold only, where the plan sets its budget.
+
+Some targets of the plan are not met, although every row is. The trim range covers 16 (1 - 3%) to 16 (1 + 3%)
+at tt and ss_cold, but at ff_hot its top end is 16.36, 2.2% above 16, because the drawn core's gain at ff_hot
+sits about 1.3% below tt (`doc/trim.png`). The largest trim step is 0.27, 0.33 and 0.23% (tt, ss_cold,
+ff_hot), above the 0.2% of the specification's description, and the steps at codes 8, 16 and 24 are the
+smallest, because every trim bit of the drawn core carries extra weight, 0.15 of a unit at tt, 0.31 at
+ss_cold and 0.06 at ff_hot (`doc/notes/mdac_core-layout-trim-bits.md`). The residue memory at ss_cold is 0.12% on the drawn core (0.0001%
+at tt), against a target of 0.05%: the drawn core's loop crosses over at 5.0 MHz in the estimate phase and
+4.2 MHz in the level-shift phase at ss_cold, against 7.0 MHz on the schematic, and the memory makes most of
+the 0.058% line error there.
+
+That CI run (build, 106 tests and both sign-offs) took 42 min 5 s of wall time and 321 core minutes of CPU
+(user and system time of every process) on this 8-core machine, against a target of 30 minutes and a budget
+of 200 core minutes. A machine with 2 cores would need about 160 minutes, over the 100 minutes that the plan
+allows. The time grew from the extracted core's larger netlist, the trim bench at reltol 1e-4 with each bit
+measured at every corner, and the residue bench's distant-step order. Shortening the runs without dropping a
+sample or a corner is the next piece of work.
 
 ## Running it
 
@@ -84,8 +108,9 @@ schematic and `cells/mdac_units.tsv` and writes `build/layout/mdac_core.gds` in 
 and extraction are checked by `signoff run signoff/mdac_core.toml --only drc,lvs,pex`, and
 `$PYTHON_EXE scripts/layout_png.py` redraws `doc/layout.png` from it.
 
-`make signoff` runs the whole sign-off (`signoff run signoff/reunite.toml`), which is what CI runs after the
-tests. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
+`make signoff` runs the whole sign-off of both configurations (`signoff run signoff/reunite.toml`, then
+`signoff run signoff/mdac_core.toml`, the drawn core's DRC, LVS, extraction and its own row), which is what CI
+runs after the tests. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item is on the list of open items, `signoff/pending`, which CI prints.
 
 ## Layout of the repository

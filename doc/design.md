@@ -62,12 +62,16 @@ RST_N must see a falling edge: the registers reset on it, and in the d_cosim mod
 
 ## Margins and departures from the budgets
 
-Every row is met on the schematic, but some margins are thin and some block budgets of the plan are not kept. The figures are from the sign-off run named in the README.
+Every row is met with the MDAC core extracted, but some block budgets of the plan are not kept. The figures are from the sign-off run named in the README unless a row says otherwise.
 
-| Item | Figure | Budget or limit | Note |
+| Item | Figure | Budget or target | Note |
 |---|---|---|---|
-| Trim reach at ff_hot | 3.0008% | 3% | the loop gain is lowest at ff_hot, and extraction will move it |
-| Residue line error at ff_hot and ss_cold | 0.088%, 0.080% | 0.1% | set by the loop gain at ff_hot and by the loop speed at ss_cold |
-| MDAC loop time constant | about 21 to 24 ns | 15 ns | the output load is about 1.85 pF, not 1.45 pF, with the trim network and CMFB |
-| OTA tail current at ff_hot | 402 uA | 280 uA | the constant-gm bias follows the resistor corner; the power row is held at tt only |
-| Coarse comparator offset sigma | 2.08 mV (mean -0.37 mV) | 2.0 mV | the locked row, mean plus or minus 3 sigma within 10 mV, is met at -6.6 to +5.9 mV |
+| MDAC loop crossover at ss_cold | 5.0 MHz (estimate), 4.2 MHz (level shift) | tau 15 ns, about 10 MHz | the drawn core loads the OTA output with about 200 fF of wiring and slows the loop |
+| Residue memory at ss_cold | 0.12% | 0.05% | follows from the slow loop, and makes most of the 0.058% line error there |
+| Trim range at ff_hot | top end 16.36, 2.2% above 16 | 16 (1 + 3%) | the drawn core's gain at ff_hot sits about 1.3% below tt |
+| Largest trim step | 0.27 / 0.33 / 0.23% | 0.2% | each set bit hangs its wiring on the output; see `doc/notes/mdac_core-layout-trim-bits.md` |
+| Non-MIM capacitance on node T | about 130 fF, 5% of its total | 1% | the extracted bridges and contacts of 246 units; the counts are set on the extracted core |
+| OTA tail current at ff_hot | about 430 uA | 280 uA | the constant-gm bias follows the resistor and the mobility; the power row is held at tt only |
+| OTA saturation margin at tt and ff_hot | 89.7 and 28.7 mV | 100 mV at ss_cold | from headroom runs on the extracted core before the trim switches moved (`doc/notes/mdac_core-common-mode-replica.md`); the row holds ss_cold, 104.5 mV |
+| Coarse comparator offset sigma | about 2.1 mV | 2.0 mV | the locked row, mean plus or minus 3 sigma within 10 mV, is met at -6.54 to +5.83 mV |
+| CI time | 42 min, 321 core minutes | 30 min, 200 core minutes | the extracted netlist, the trim bench at reltol 1e-4 and the longer residue bench |
