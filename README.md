@@ -80,11 +80,13 @@ at tt), against a target of 0.05%: the drawn core's loop crosses over at 5.0 MHz
 the 0.058% line error there.
 
 That CI run (build, 106 tests and both sign-offs) took 42 min 5 s of wall time and 321 core minutes of CPU
-(user and system time of every process) on this 8-core machine, against a target of 30 minutes and a budget
-of 200 core minutes. A machine with 2 cores would need about 160 minutes, over the 100 minutes that the plan
-allows. The time grew from the extracted core's larger netlist, the trim bench at reltol 1e-4 with each bit
-measured at every corner, and the residue bench's distant-step order. Shortening the runs without dropping a
-sample or a corner is the next piece of work.
+(user and system time of every process) on this 8-core machine. A second clean-clone run, of commit 441cc43,
+which changes only documents and one reason string, gave the same figures to the last digit in 31 min 19 s and
+239 core minutes, because the speed of this machine varied between them. Both are over the budget of 200 core
+minutes, so a machine with 2 cores would need 120 to 160 minutes, over the 100 minutes that the plan allows.
+The time grew from the extracted core's larger netlist, the trim bench at reltol 1e-4 with each bit measured
+at every corner, and the residue bench's distant-step order. Shortening the runs without dropping a sample or
+a corner is the next piece of work.
 
 ## Running it
 

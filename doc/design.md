@@ -74,4 +74,4 @@ Every row is met with the MDAC core extracted, but some block budgets of the pla
 | OTA tail current at ff_hot | about 430 uA | 280 uA | the constant-gm bias follows the resistor and the mobility; the power row is held at tt only |
 | OTA saturation margin at tt and ff_hot | 89.7 and 28.7 mV | 100 mV at ss_cold | from headroom runs on the extracted core before the trim switches moved (`doc/notes/mdac_core-common-mode-replica.md`); the row holds ss_cold, 104.5 mV |
 | Coarse comparator offset sigma | about 2.1 mV | 2.0 mV | the locked row, mean plus or minus 3 sigma within 10 mV, is met at -6.54 to +5.83 mV |
-| CI time | 42 min, 321 core minutes | 30 min, 200 core minutes | the extracted netlist, the trim bench at reltol 1e-4 and the longer residue bench |
+| CI time | 31 to 42 min, 239 to 321 core minutes (two clean-clone runs) | 30 min, 200 core minutes | the extracted netlist, the trim bench at reltol 1e-4 and the longer residue bench |
