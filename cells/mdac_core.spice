@@ -23,12 +23,12 @@ XBP1 PBD IBP VDD VDD sky130_fd_pr__pfet_01v8 w=10.4 l=1 ad=3.02 as=3.02 pd=21.4 
 XBP2 PBD IBP VDD VDD sky130_fd_pr__pfet_01v8 w=2.78 l=1 ad=0.81 as=0.81 pd=6.14 ps=6.14 $ controlled load over 5.76
 XBPR IBP IBPC PBD VDD sky130_fd_pr__pfet_01v8_lvt w=20.8 l=0.5 ad=6.03 as=6.03 pd=42.2 ps=42.2 $ p cascode over 5.76
 
-* n cascode bias, replica of the input pair source plus 0.2 V
+* n cascode bias, replica of the input pair source plus a Vt step
 XNA IBNC IBNC NSB VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ regular Vt over the lvt cascode: its Vt step sets the pair's drain margin at every corner
 XNB VDD VCM NSB VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ input-pair density at 10 uA, gate at the input CM
 XNS NSB IBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ one tail finger, 20 uA
 
-* p cascode bias, load drain 0.35 V below VDD
+* p cascode bias, load drain a dense diode's overdrive below VDD
 XPC IBPC IBPC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dense diode: its overdrive less the cascode's tracks the loads' Vdsat
 
 * switched-capacitor CMFB: the caps hold VCM minus the load bias from HOLD and join the outputs in AMP

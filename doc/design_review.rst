@@ -134,9 +134,9 @@ cut, which read its netlists, benches and tests and reran its benches at tt and 
    * - F4
      - Trim reach 3.0008% at ff_hot, range off centre.
      - thin margin on trim_range
-     - Range recentred on 16 and widened: 16 opposite-output units and 195 VCM units. The OTA
-       change cut the finite-gain error, so 16 units centre the range where the plan expected 19
-       to 20. The spread of reach between corners comes from the level-shift phase settling at
+     - Range recentred on 16 and widened: 36 opposite-output units and 175 VCM units, set on the
+       extracted core, whose routing adds about 3.5% to Cf. On the schematic alone 16 units
+       centred the range, because the OTA change cut the finite-gain error. The spread of reach between corners comes from the level-shift phase settling at
        ss_cold (``doc/notes/trim-reach-spread.md``).
      - trim bench (``gain_low``, ``gain_high``, ``span_pct``) at every corner
    * - F5

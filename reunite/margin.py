@@ -1,5 +1,6 @@
 """Headroom bench: OTA saturation margins at the end of the estimate phase"""
 
+import math
 import re
 
 from . import mdac, spice
@@ -94,7 +95,7 @@ def smallest_margin(readings):
         raise ValueError("no device readings")
     worst = None
     for name, vds, vdsat in readings:
-        if vds != vds or vdsat != vdsat or abs(vds) == float("inf") or abs(vdsat) == float("inf"):
+        if not (math.isfinite(vds) and math.isfinite(vdsat)):
             raise ValueError(f"{name}: a reading is not a number")
         margin = abs(vds) - abs(vdsat)
         if worst is None or margin < worst[0]:
