@@ -12,7 +12,7 @@ import time
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-RUN_FOLDER = re.compile(r"/build/signoff/(?P<config>[^/]+)/(?P<part>[^/]+)/(?P<bench>[^/]+)/(?P<run>[^/]+)")
+RUN_FOLDER = re.compile(r"/build/signoff/(?P<config>[^/]+)/(?:faults/(?P<fault>[^/]+)/run/)?spec/(?P<bench>[^/]+)/(?P<run>[^/]+)")
 TICK = os.sysconf("SC_CLK_TCK")
 DEFAULT_MINUTES = 30
 OUTSIDE = "outside sign-off"
@@ -108,7 +108,7 @@ def place(entry):
     for folder in (entry.get("signoff_dir", ""), entry["cwd"]):
         match = RUN_FOLDER.search(folder)
         if match:
-            bench = match["bench"] if match["part"] == "spec" else f"{match['part']}/{match['bench']}"
+            bench = match["bench"] if match["fault"] is None else f"{match['bench']} under fault {match['fault']}"
             return f"{match['config']}: {bench}", match["run"]
     return OUTSIDE, entry["comm"]
 
@@ -127,24 +127,28 @@ def time_outs(configs):
 def placed(processes):
     """Each process with its bench and run.
 
-    A process outside any run folder takes its nearest ancestor's, or else its children's where they all
-    share one (a command bench's Python process runs in the project's root and its simulations in the run
-    folder).
+    A process outside any run folder takes the one run folder that its children work in, or else its
+    parent's: a command bench's Python process runs in the project's root, its simulations in the run
+    folder, and its Icarus runs in the root again.
     """
     by_pid = {entry["pid"]: entry for entry in processes if "pid" in entry}
     children = {}
     for entry in processes:
         children.setdefault(entry.get("ppid"), []).append(entry)
+
+    def from_children(entry):
+        found = {place(child) for child in children.get(entry.get("pid"), [])}
+        found = {key for key in found if key[0] != OUTSIDE}
+        return found.pop() if len(found) == 1 else None
+
     for entry in processes:
-        key, parent, steps = place(entry), entry.get("ppid"), 0
-        while key[0] == OUTSIDE and parent in by_pid and steps < 64:
-            key = place(by_pid[parent]) if place(by_pid[parent])[0] != OUTSIDE else key
-            parent, steps = by_pid[parent].get("ppid"), steps + 1
-        if key[0] == OUTSIDE and "pid" in entry:
-            below = {place(child) for child in children.get(entry["pid"], [])} - {place(entry)}
-            below = {found for found in below if found[0] != OUTSIDE}
-            if len(below) == 1:
-                key = below.pop()
+        key, current, steps = place(entry), entry, 0
+        while key[0] == OUTSIDE and steps < 64:
+            key = from_children(current) or key
+            if key[0] != OUTSIDE or current.get("ppid") not in by_pid:
+                break
+            current, steps = by_pid[current["ppid"]], steps + 1
+            key = place(current) if place(current)[0] != OUTSIDE else key
         yield key, entry
 
 
@@ -171,7 +175,7 @@ def table(processes, totals, limits):
     benches = profile(processes)
     lines = ["| Bench | Runs | Core minutes | Longest run (min) | Time-out (min) |", "|---|---|---|---|---|"]
     for bench, row in sorted(benches.items(), key=lambda item: -item[1]["cpu"]):
-        limit = limits.get(bench)
+        limit = limits.get(bench.split(" under fault ")[0])
         lines.append(f"| {bench} | {row['runs']} | {row['cpu'] / 60:.1f} | {row['longest'] / 60:.1f}"
                      f" ({row['longest_run']}) | {'' if limit is None else f'{limit:g}'} |")
     sampled = sum(row["cpu"] for row in benches.values())

@@ -57,8 +57,8 @@ def test_command_bench_process_takes_its_run():
 
 
 def test_fault_runs_apart_from_spec_runs():
-    key, run = ci_profile.place(process(40, "/ci/main/build/signoff/reunite/faults/model/ss_cold", 1, 0, 1))
-    assert (key, run) == ("reunite: faults/model", "ss_cold")
+    key, run = ci_profile.place(process(40, "/ci/main/build/signoff/reunite/faults/sampler_pfet_minimum/run/spec/model/ss_cold", 1, 0, 1))
+    assert (key, run) == ("reunite: model under fault sampler_pfet_minimum", "ss_cold")
 
 
 def test_table_sorts_by_cpu_and_states_totals():
