@@ -53,6 +53,9 @@ CWR rdy 0 10f
 .control
 save en outp outn rdy topp topn vdd xcmp.strobe
 
+* Stop each ramp run once OUTP turns high after the first decision, because every figure lies before
+stop when time > 10.5n when v(outp) > 0.9
+
 * Bracket the trip point with 2 mV steps
 tran 0.2n 228n
 let period = 15n
@@ -72,6 +75,7 @@ alterparam start = $fine_start
 alterparam step = 0.25m
 alterparam cycles = 12
 reset
+stop when time > 10.5n when v(outp) > 0.9
 tran 0.2n 183n
 let period = 15n
 let half = v(vdd)[0]/2
@@ -91,6 +95,7 @@ let held = offset + 1m
 set held = "$&held"
 
 * Hold 1 mV of overdrive for two decisions and the reset after them, the first one preset to -1 mV
+delete all
 alterparam start = $held
 alterparam step = 0
 alterparam cycles = 2
