@@ -35,7 +35,7 @@ def tester_search(stage, log=print):
     the gain errors of codes 0, 8, 16, 24 and 31 by 0.003 to 0.004 %, far inside a trim step.
     """
     stage.set_tolerance(SEARCH_RELTOL)
-    return trim.search(gain_meter(stage), log=log)
+    return trim.interpolated_search(gain_meter(stage), log=log)
 
 
 def predicted_errors(measured, gain=mdac.GAIN):
@@ -85,7 +85,7 @@ def main():
 
         # Search at the looser tolerance, then measure the chosen code at the figures' own
         stage.set_tolerance(SEARCH_RELTOL)
-        code, error, _ = trim.search(measure, log=lambda line: print(line, flush=True), known=known)
+        code, error, _ = trim.interpolated_search(measure, log=lambda line: print(line, flush=True), known=known)
         if code not in known:
             stage.set_tolerance(RELTOL)
             error = measure(code)

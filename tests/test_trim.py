@@ -2,9 +2,10 @@
 
 import math
 
+import numpy as np
 import pytest
 
-from reunite.trim import gain_error, largest_step, search, span, step_error
+from reunite.trim import gain_error, interpolated_search, largest_step, search, span, step_error
 
 
 def linear_curve(zero_at, slope=0.002):
@@ -120,3 +121,124 @@ def test_largest_step_over_part_of_the_range():
 def test_largest_step_refuses_a_gap_or_a_broken_error(errors):
     with pytest.raises(ValueError):
         largest_step(errors)
+
+
+def binary_curve(zero_at, unit=0.0021, bit_errors=(0, 0, 0, 0, 0)):
+    """Gain errors of a binary trim whose inverse gain adds a term a bit, zero near zero_at."""
+    def error(code):
+        inverse = 1 - unit * zero_at + sum(unit * (1 << bit) * (1 + bit_errors[bit])
+                                           for bit in range(5) if code >> bit & 1)
+        return 1 / inverse - 1
+    return error
+
+
+def counted(curve):
+    calls = []
+
+    def measure(code):
+        calls.append(code)
+        return curve(code)
+    return measure, calls
+
+
+CURVES = {
+    "linear, crossing low in a step": linear_curve(7.25),
+    "linear, crossing high in a step": linear_curve(7.75),
+    "linear, zero on a code": linear_curve(12.0),
+    "tie between two codes": linear_curve(20.5),
+    "end code 0, every error negative": linear_curve(-3.0),
+    "end code 0, only code 0 positive": linear_curve(0.4),
+    "end code 31, every error positive": linear_curve(35.0),
+    "end code 31, crossing after 30": linear_curve(30.7),
+    "zero over five codes": lambda code: 0.002 * (max(9.6 - code, 0) + min(14 - code, 0)),
+    "zero over five codes above the guess": lambda code: 0.002 * max(18.5 - code, 0) - 0.05 * max(code - 23, 0),
+    "bent": lambda code: 0.0155 - 0.0019 * code - 0.00002 * code * code,
+    "binary, crossing at 13.4": binary_curve(13.4),
+    "binary, wide MSB": binary_curve(15.6, bit_errors=(0, 0, 0, 0, 0.08)),
+    "binary, narrow MSB": binary_curve(16.3, bit_errors=(0, 0, 0, 0, -0.08)),
+    "binary, uneven bits": binary_curve(9.5, bit_errors=(0.3, -0.2, 0.15, -0.1, 0.05)),
+}
+
+
+@pytest.mark.parametrize("curve", CURVES.values(), ids=CURVES.keys())
+def test_interpolated_search_picks_the_bisection_code(curve):
+    expected = search(curve, log=lambda _: None)
+    measure, calls = counted(curve)
+    found = interpolated_search(measure, log=lambda _: None)
+    assert found[:2] == expected[:2]
+    assert len(calls) == len(set(calls))
+
+
+@pytest.mark.parametrize("curve", CURVES.values(), ids=CURVES.keys())
+def test_interpolated_search_picks_the_bisection_code_from_the_corner_codes(curve):
+    # The corners know codes 0, 1, 2, 4, 8, 16 and 31 at the tighter tolerance, a little off the search's own
+    known = {code: curve(code) + 3e-5 for code in (0, 1, 2, 4, 8, 16, 31)}
+    expected = search(curve, log=lambda _: None, known=known)
+    measure, calls = counted(curve)
+    found = interpolated_search(measure, log=lambda _: None, known=known)
+    assert found[:2] == expected[:2]
+    assert not set(calls) & set(known)
+
+
+def test_interpolated_search_agrees_on_random_falling_curves():
+    random = np.random.default_rng(7)
+    for _ in range(300):
+        steps = random.uniform(0, 0.004, 31) * (random.uniform(size=31) > 0.1)
+        errors = random.uniform(-0.02, 0.08) - np.concatenate([[0], np.cumsum(steps)])
+        curve = dict(enumerate(errors.tolist()))
+        known = {code: curve[code] for code in (0, 1, 2, 4, 8, 16, 31)} if random.uniform() < 0.5 else None
+        assert interpolated_search(curve.get, log=lambda _: None, known=known)[:2] == \
+            search(curve.get, log=lambda _: None, known=known)[:2]
+
+
+@pytest.mark.parametrize("zero_at, most", [(0.3, 4), (3.3, 4), (7.75, 4), (12.5001, 3), (16.2, 2), (18.9, 3), (22.49, 3),
+                                           (30.8, 3)])
+def test_interpolated_search_measures_few_codes_on_a_straight_inverse_gain(zero_at, most):
+    curve = binary_curve(zero_at)
+    measure, calls = counted(curve)
+    code, _, _ = interpolated_search(measure, log=lambda _: None)
+    assert code == round(zero_at)
+    assert calls[0] == 16
+    assert len(calls) <= most
+
+
+def test_interpolated_search_from_a_known_pair_measures_the_two_codes_across_zero():
+    curve = binary_curve(12.3)
+    known = {code: curve(code) for code in (0, 1, 2, 4, 8, 16, 31)}
+    measure, calls = counted(curve)
+    code, _, _ = interpolated_search(measure, log=lambda _: None, known=known)
+    assert code == 12
+    assert sorted(calls) == [12, 13]
+
+
+def flat_then_steep(code):
+    return 0.00155 - 0.0001 * code if code < 16 else -0.02 - 0.002 * (code - 16)
+
+
+def steep_then_flat(code):
+    return 0.02 - 0.002 * (code - 16) if code <= 16 else -0.0001 * (code - 16)
+
+
+# A straight inverse gain through code 16 and the code that the typical step points to misses
+# the crossing of a curve that bends there, so the walk approaches it from below in one case
+# and from above in the other
+@pytest.mark.parametrize("curve, expected, walk", [
+    (flat_then_steep, 15, [16, 7, 8, 9, 10, 11, 12, 13, 14, 15]),
+    (steep_then_flat, 17, [16, 25, 24, 23, 22, 21, 20, 19, 18, 17]),
+], ids=["walk up", "walk down"])
+def test_interpolated_search_walks_from_either_side(curve, expected, walk):
+    measure, calls = counted(curve)
+    code, _, _ = interpolated_search(measure, log=lambda _: None)
+    assert (code, calls) == (expected, walk)
+    assert code == search(curve, log=lambda _: None)[0]
+
+
+@pytest.mark.parametrize("garbled", [math.nan, math.inf, -math.inf, -1.0, -2.0])
+def test_interpolated_search_stops_on_a_garbled_measurement(garbled):
+    curve = linear_curve(11.3)
+    with pytest.raises(ValueError):
+        interpolated_search(lambda code: garbled if code == 16 else curve(code), log=lambda _: None)
+    with pytest.raises(ValueError):
+        interpolated_search(lambda code: garbled if code != 16 else curve(code), log=lambda _: None)
+    with pytest.raises(ValueError):
+        interpolated_search(curve, log=lambda _: None, known={4: garbled})
