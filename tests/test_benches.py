@@ -130,23 +130,133 @@ def test_chain_clears_the_fine_caps_before_they_join_the_output():
 BRACKET = 2 * redundancy.SEARCH / 2 ** redundancy.STEPS
 
 
+def bisection(decide, low=-redundancy.SEARCH, high=redundancy.SEARCH, steps=redundancy.STEPS):
+    """The seven-step bisection that the grid walk must match, with its own refusal at the range ends."""
+    start = (low, high)
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if decide(middle):
+            high = middle
+        else:
+            low = middle
+    if low == start[0] or high == start[1]:
+        raise ValueError("no turn inside the range")
+    return (low + high) / 2
+
+
+def comparator(trip, zero=None, gain=redundancy.LATCH_GAIN, calls=None):
+    """Decisions that turn at trip, and a latch difference through zero at zero (trip where not given)."""
+    zero = trip if zero is None else zero
+
+    def decide(vin):
+        if calls is not None:
+            calls.append(vin)
+        return int(vin > trip), gain * (vin - zero)
+    return decide
+
+
+def quiet(_):
+    pass
+
+
 # Trips a quarter and three quarters into a last bracket, where either end is off by more than half
 @pytest.mark.parametrize("trip", [-redundancy.SEARCH + 40.25 * BRACKET, -redundancy.SEARCH + 70.75 * BRACKET, -0.0093, 0.0071])
 def test_trip_point_within_half_its_last_bracket(trip):
-    found = redundancy.trip_point(lambda vin: int(vin > trip))
+    found = redundancy.trip_point(comparator(trip), log=quiet)
     assert found == pytest.approx(trip, abs=BRACKET / 2)
 
 
+# Latch zeros on either side of the trip, a gain far from the typical one, and a bent difference
+@pytest.mark.parametrize("trip, zero, gain", [
+    (-0.0938e-3, -0.25e-3, 5.0), (2.72e-3, 2.49e-3, 5.0), (5.72e-3, 5.4e-3, 5.0), (-5.16e-3, -4.1e-3, 5.0),
+    (2.7e-3, 2.7e-3, 2.0), (-3.3e-3, -3.3e-3, 12.0), (11.7e-3, 11.0e-3, 5.0), (-11.7e-3, -11.9e-3, 5.0), (0.0, 0.0, 5.0),
+], ids=["sample 1", "sample 2", "zero below", "zero above", "low gain", "high gain", "near the top", "near the bottom",
+        "on a grid point"])
+def test_trip_point_matches_the_bisection(trip, zero, gain):
+    expected = bisection(lambda vin: int(vin > trip))
+    calls = []
+    found = redundancy.trip_point(comparator(trip, zero, gain, calls), log=quiet)
+    assert found == pytest.approx(expected, abs=1e-12)
+    assert len(calls) == len(set(calls))
+
+
+def test_trip_point_matches_the_bisection_on_random_comparators():
+    random = np.random.default_rng(11)
+    for _ in range(400):
+        trip = random.uniform(-11.5e-3, 11.5e-3)
+        zero = trip + random.normal(0, 0.5e-3)
+        gain = random.uniform(3, 8)
+        bend = random.uniform(-2e3, 2e3)
+        decide = lambda vin: (int(vin > trip), gain * (vin - zero) + bend * (vin - zero) ** 3)
+        assert redundancy.trip_point(decide, log=quiet) == pytest.approx(bisection(lambda vin: decide(vin)[0]), abs=1e-12)
+
+
+@pytest.mark.parametrize("trip, zero, most", [(-0.0938e-3, -0.25e-3, 3), (2.72e-3, 2.49e-3, 4), (-5.16e-3, -5.0e-3, 4),
+                                              (5.72e-3, 5.72e-3, 4)])
+def test_trip_point_takes_few_decisions_where_the_latch_points_near(trip, zero, most):
+    calls = []
+    redundancy.trip_point(comparator(trip, zero, calls=calls), log=quiet)
+    assert calls[0] == 0
+    assert len(calls) <= most
+
+
+# A latch difference that saturates a few millivolts from its zero, as the latch does
+@pytest.mark.parametrize("trip, zero", [(5.72e-3, 5.6e-3), (-5.16e-3, -5.0e-3), (8.1e-3, 8.3e-3)])
+def test_trip_point_takes_few_decisions_on_a_saturating_latch(trip, zero):
+    calls = []
+
+    def decide(vin):
+        calls.append(vin)
+        return int(vin > trip), 0.02 * math.tanh(redundancy.LATCH_GAIN * (vin - zero) / 0.02)
+
+    found = redundancy.trip_point(decide, log=quiet)
+    assert found == pytest.approx(bisection(lambda vin: int(vin > trip)), abs=1e-12)
+    assert len(calls) <= 6
+
+
+# A latch zero five cells off the trip makes the bracket close from below, and from above
+@pytest.mark.parametrize("offset, walk", [(-5 * BRACKET, 1), (5 * BRACKET, -1)], ids=["walk up", "walk down"])
+def test_trip_point_walks_from_either_side(offset, walk):
+    trip = 1.3 * BRACKET
+    calls = []
+    found = redundancy.trip_point(comparator(trip, trip + offset, calls=calls), log=quiet)
+    assert found == pytest.approx(bisection(lambda vin: int(vin > trip)), abs=1e-12)
+    walked = calls[1:]
+    assert len(walked) >= 2
+    assert all(walk * (after - before) > 0 for before, after in zip(walked, walked[1:]))
+
+
 @pytest.mark.parametrize("decide", [
-    lambda vin: int(vin < 0.001),
-    lambda vin: int(vin > 0.0125),
-    lambda vin: int(vin > -0.0125),
-    lambda vin: 0,
-    lambda vin: 1,
+    lambda vin: (int(vin < 0.001), 5.2 * (0.001 - vin)),
+    lambda vin: (int(vin > 0.0125), 5.2 * (vin - 0.0125)),
+    lambda vin: (int(vin > -0.0125), 5.2 * (vin + 0.0125)),
+    lambda vin: (0, -1.0),
+    lambda vin: (1, 1.0),
 ], ids=["swapped", "above the search", "below the search", "never 1", "always 1"])
 def test_trip_point_refuses_a_swapped_distant_or_unturning_decision(decide):
-    with pytest.raises(ValueError):
-        redundancy.trip_point(decide)
+    with pytest.raises(ValueError, match="does not turn"):
+        redundancy.trip_point(decide, log=quiet)
+
+
+@pytest.mark.parametrize("decide, reason", [
+    (lambda vin: (int(vin > 0.001), math.nan), "not a number"),
+    (lambda vin: (int(vin > 0.001), 5.2 * (vin - 0.001) if vin < 0.0005 else math.inf), "not a number"),
+    (lambda vin: (2 * int(vin > 0.001), 5.2 * (vin - 0.001)), "not 0 or 1"),
+], ids=["no latch level", "a later level broken", "not a decision"])
+def test_trip_point_refuses_a_garbled_decision(decide, reason):
+    with pytest.raises(ValueError, match=reason):
+        redundancy.trip_point(decide, log=quiet)
+
+
+def test_trip_point_probes_inside_the_bracket_when_the_guess_falls_on_a_decided_point():
+    calls = []
+    found = redundancy.trip_point(comparator(-0.4 * BRACKET, 0.0, calls=calls), log=quiet)
+    assert found == pytest.approx(-0.5 * BRACKET)
+    assert calls == pytest.approx([0, -BRACKET], abs=1e-15)
+    calls.clear()
+    found = redundancy.trip_point(comparator(0.4 * BRACKET, 0.0, calls=calls), log=quiet)
+    assert found == pytest.approx(0.5 * BRACKET)
+    assert calls == pytest.approx([0, BRACKET], abs=1e-15)
 
 
 @pytest.mark.parametrize("below, above", [(0.31, -0.12), (-0.12, 0.31), (-0.31, 0.12), (0.12, -0.31)])
