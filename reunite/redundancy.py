@@ -33,15 +33,27 @@ def trip_point(decide, low=-SEARCH, high=SEARCH, steps=STEPS, gain=LATCH_GAIN, l
     seen = {}
     bracket = [0, count]
 
+    def grid(index):
+        # Halve as the bisection does, so that every input and the result are its own to the last bit
+        lower, upper, start, end = low, high, 0, count
+        while start != index and end != index:
+            middle = (lower + upper) / 2
+            if index < (start + end) // 2:
+                upper, end = middle, (start + end) // 2
+            else:
+                lower, start = middle, (start + end) // 2
+        return lower if start == index else upper
+
     def probe(index):
-        value, level = decide(low + index * width)
+        vin = grid(index)
+        value, level = decide(vin)
         if value not in (0, 1):
-            raise ValueError(f"the decision at {(low + index * width) * 1e3:+.4f} mV is {value}, not 0 or 1")
+            raise ValueError(f"the decision at {vin * 1e3:+.4f} mV is {value}, not 0 or 1")
         if not math.isfinite(level):
-            raise ValueError(f"the latch difference at {(low + index * width) * 1e3:+.4f} mV is not a number")
+            raise ValueError(f"the latch difference at {vin * 1e3:+.4f} mV is not a number")
         seen[index] = level
         bracket[value] = index
-        log(f"input {(low + index * width) * 1e3:+.4f} mV: decision {value}, latch {level * 1e3:+.3f} mV")
+        log(f"input {vin * 1e3:+.4f} mV: decision {value}, latch {level * 1e3:+.3f} mV")
 
     # Close the bracket from guesses on the latch difference
     probe(count // 2)
@@ -59,7 +71,7 @@ def trip_point(decide, low=-SEARCH, high=SEARCH, steps=STEPS, gain=LATCH_GAIN, l
     cell = bracket[0]
     if cell in (0, count - 1):
         raise ValueError(f"the decision does not turn from 0 to 1 between {low * 1e3:+.1f} and {high * 1e3:+.1f} mV")
-    return low + (cell + 0.5) * width
+    return (grid(cell) + grid(cell + 1)) / 2
 
 
 def latch_level(stage):

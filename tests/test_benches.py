@@ -144,6 +144,26 @@ def bisection(decide, low=-redundancy.SEARCH, high=redundancy.SEARCH, steps=redu
     return (low + high) / 2
 
 
+def bisection_inputs():
+    """Every input at which the bisection decides, as it computes them."""
+    inputs = set()
+
+    def record(vin):
+        inputs.add(vin)
+        return int(vin > trip)
+
+    for cell in range(2 ** redundancy.STEPS):
+        trip = -redundancy.SEARCH + (cell + 0.5) * BRACKET
+        try:
+            bisection(record)
+        except ValueError:
+            pass
+    return inputs
+
+
+BISECTION_INPUTS = bisection_inputs()
+
+
 def comparator(trip, zero=None, gain=redundancy.LATCH_GAIN, calls=None):
     """Decisions that turn at trip, and a latch difference through zero at zero (trip where not given)."""
     zero = trip if zero is None else zero
@@ -176,8 +196,9 @@ def test_trip_point_matches_the_bisection(trip, zero, gain):
     expected = bisection(lambda vin: int(vin > trip))
     calls = []
     found = redundancy.trip_point(comparator(trip, zero, gain, calls), log=quiet)
-    assert found == pytest.approx(expected, abs=1e-12)
+    assert found == expected
     assert len(calls) == len(set(calls))
+    assert set(calls) <= BISECTION_INPUTS
 
 
 def test_trip_point_matches_the_bisection_on_random_comparators():
@@ -188,7 +209,7 @@ def test_trip_point_matches_the_bisection_on_random_comparators():
         gain = random.uniform(3, 8)
         bend = random.uniform(-2e3, 2e3)
         decide = lambda vin: (int(vin > trip), gain * (vin - zero) + bend * (vin - zero) ** 3)
-        assert redundancy.trip_point(decide, log=quiet) == pytest.approx(bisection(lambda vin: decide(vin)[0]), abs=1e-12)
+        assert redundancy.trip_point(decide, log=quiet) == bisection(lambda vin: decide(vin)[0])
 
 
 @pytest.mark.parametrize("trip, zero, most", [(-0.0938e-3, -0.25e-3, 3), (2.72e-3, 2.49e-3, 4), (-5.16e-3, -5.0e-3, 4),
@@ -210,7 +231,7 @@ def test_trip_point_takes_few_decisions_on_a_saturating_latch(trip, zero):
         return int(vin > trip), 0.02 * math.tanh(redundancy.LATCH_GAIN * (vin - zero) / 0.02)
 
     found = redundancy.trip_point(decide, log=quiet)
-    assert found == pytest.approx(bisection(lambda vin: int(vin > trip)), abs=1e-12)
+    assert found == bisection(lambda vin: int(vin > trip))
     assert len(calls) <= 6
 
 
@@ -220,7 +241,7 @@ def test_trip_point_walks_from_either_side(offset, walk):
     trip = 1.3 * BRACKET
     calls = []
     found = redundancy.trip_point(comparator(trip, trip + offset, calls=calls), log=quiet)
-    assert found == pytest.approx(bisection(lambda vin: int(vin > trip)), abs=1e-12)
+    assert found == bisection(lambda vin: int(vin > trip))
     walked = calls[1:]
     assert len(walked) >= 2
     assert all(walk * (after - before) > 0 for before, after in zip(walked, walked[1:]))

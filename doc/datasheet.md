@@ -99,7 +99,7 @@ The tester's search reads only DOUT (*Design review*, row C4). It runs as follow
 3. At each trim code that it tries, it fits a line to each coarse code's mean codes, 2 LSB inside its transitions, and takes the step between the two lines at every transition. The mean step across the 31 transitions gives the interstage gain error.
 4. It sets the trim bits from TRIM4 down, keeping each bit if the gain with it set is still above 16, then measures the neighbouring code and keeps the one whose gain error is nearer zero.
 
-A gain error shows in the step across a coarse transition and not in the codes at the middle of a coarse code, which is why the tester reads the transitions. The model bench runs this search on the real-number model before its SNDR run, with 4 conversions a level, and its result is the model's gain error after the tester's trim in the results table. On transistors the search does not read DOUT. It applies two DC levels 25 mV apart inside coarse code 16, reads the change of the MDAC output between them, and sets the code with the same five decisions and neighbour check. The interstage gain error rows measured on transistors come from that search.
+A gain error shows in the step across a coarse transition and not in the codes at the middle of a coarse code, which is why the tester reads the transitions. The model bench runs this search on the real-number model before its SNDR run, with 4 conversions a level, and its result is the model's gain error after the tester's trim in the results table. On transistors the search does not read DOUT. It applies two DC levels 25 mV apart inside coarse code 16, reads the change of the MDAC output between them, and keeps the code that the same five decisions and neighbour check would keep, found from a first guess on the inverse gain and a walk to the sign change. The interstage gain error rows measured on transistors come from that search.
 
 ### Supply, references and common mode
 
