@@ -74,11 +74,13 @@ def interpolated_search(measure, log=print, known=None):
 
     measure(code) gives the signed gain error at that code, and the gain falls as the code rises.
     The trim bits add their capacitors to the feedback through node T, so the inverse of the gain
-    is close to linear in the code. The first guess interpolates it between two codes: the known
-    codes on either side of zero, or else code 16 and the code that the error at 16 and a typical
-    step (STEP) point to. From the guess the search steps one code at a time until the error
-    changes sign, and keeps the nearer of the two codes, the lower one where they tie. A poor
-    guess costs more measurements and never changes the code.
+    is close to linear in the code. The first guess interpolates it between two codes on either
+    side of zero: the known codes nearest zero, or else code 16 and the code that the error at 16
+    and a typical step (STEP) point to. Where those two lie on one side, the guess steps from the
+    nearer by the typical step instead, because the step at the MSB can be a fraction of the
+    others. From the guess the search steps one code at a time until the error changes sign, and
+    keeps the nearer of the two codes, the lower one where they tie. A poor guess costs more
+    measurements and never changes the code.
 
     Wherever the error changes sign at most once, from positive, as the code rises, the result is
     the code that search() returns from the same measurements: the last code with a positive
@@ -108,7 +110,11 @@ def interpolated_search(measure, log=print, known=None):
         if second == 16:
             second = 17 if error_at(16) > 0 else 15
         pair = (16, second)
-    guess = _crossing(*pair, error_at(pair[0]), error_at(pair[1]))
+    if (error_at(pair[0]) > 0) != (error_at(pair[1]) > 0):
+        guess = _crossing(*pair, known[pair[0]], known[pair[1]])
+    else:
+        nearer = min(pair, key=lambda code: abs(known[code]))
+        guess = nearer + known[nearer] / STEP
     code = min(max(math.floor(guess + 0.5), 0), last)
 
     # Walk to the last code with a positive error

@@ -233,6 +233,17 @@ def test_interpolated_search_walks_from_either_side(curve, expected, walk):
     assert code == search(curve, log=lambda _: None)[0]
 
 
+# Gain errors at 27 C of the staircase's search at ss_cold, where the MSB step is a sixth of the others
+SMALL_MSB_STEP = {12: 0.006951, 13: 0.003754, 14: 0.001434, 15: -0.001341, 16: -0.001745, 17: -0.0042}
+
+
+def test_interpolated_search_steps_by_the_typical_step_where_the_first_pair_stays_on_one_side():
+    measure, calls = counted(lambda code: SMALL_MSB_STEP.get(code, 0.03 - 0.0025 * code))
+    code, error, _ = interpolated_search(measure, log=lambda _: None)
+    assert (code, error) == (15, -0.001341)
+    assert calls == [16, 15, 14]
+
+
 @pytest.mark.parametrize("garbled", [math.nan, math.inf, -math.inf, -1.0, -2.0])
 def test_interpolated_search_stops_on_a_garbled_measurement(garbled):
     curve = linear_curve(11.3)
