@@ -192,24 +192,26 @@ def normalised_weights(swings, total):
 
 
 def cdac_weights(setup, block):
-    """Bit weights of a CDAC from its netlist, each bit set alone in its own copy of the array.
+    """Bit weights of a CDAC from its netlist, each bit set alone in turn.
 
-    The references swing at one frequency and each copy's top plates follow by the bit's share of the
+    The references swing at one frequency and the top plates follow by the set bit's share of the
     array. The dummy is drawn as the LSB cap and is taken equal to it.
     """
     lines = [f"* {block} CDAC weights", setup.header_text(), setup.cells_text(),
-             "VDD vdd 0 {vdd}", "VSS vss 0 0", "VON on 0 {vdd}", "VOFF off 0 0", "VCM vcm 0 0.9",
-             "VRP refp 0 dc 1.15 ac 0.5", "VRN refn 0 dc 0.65 ac -0.5"]
+             "VDD vdd 0 {vdd}", "VSS vss 0 0", "VOFF off 0 0", "VCM vcm 0 0.9",
+             "VRP refp 0 dc 1.15 ac 0.5", "VRN refn 0 dc 0.65 ac -0.5",
+             *[f"VUP{bit} up{bit} 0 0" for bit in range(5)],
+             f"XB topp topn vcm vcm refp refn vcm off off up4 up3 up2 up1 up0 {' '.join(['off'] * 5)}"
+             f" vdd vss cdac_{block}",
+             "RLP topp vcm 1G", "RLN topn vcm 1G", ".control"]
 
-    # Set one bit a copy, top plates open
+    # Set one bit at a time on the one array, top plates open
+    # A copy of the array for each bit would take five times the parse, and under mismatch
+    # each copy would draw its own capacitors.
     for bit in range(5):
-        ups = ["on" if index == bit else "off" for index in range(4, -1, -1)]
-        lines += [f"XB{bit} topp{bit} topn{bit} vcm vcm refp refn vcm off off {' '.join(ups)}"
-                  f" {' '.join(['off'] * 5)} vdd vss cdac_{block}",
-                  f"RLP{bit} topp{bit} vcm 1G", f"RLN{bit} topn{bit} vcm 1G"]
-    lines += [".control", f"ac lin 1 {WEIGHT_FREQUENCY:g} {WEIGHT_FREQUENCY:g}"]
-    for bit in range(5):
-        lines += [f"let swing{bit} = mag(v(topp{bit}) - v(topn{bit}))", f"print swing{bit}"]
+        lines += [f"alter vup{index} dc={setup.vdd if index == bit else 0:g}" for index in range(5)]
+        lines += [f"ac lin 1 {WEIGHT_FREQUENCY:g} {WEIGHT_FREQUENCY:g}",
+                  f"let swing{bit} = mag(v(topp) - v(topn))", f"print swing{bit}"]
     lines += [".endc", ".end"]
     found = spice.values(spice.run("\n".join(lines) + "\n", setup.folder, f"model_weights_{block}"))
     return normalised_weights([found.get(f"swing{bit}", math.nan) for bit in range(5)], CDAC_TOTALS[block])

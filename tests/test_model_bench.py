@@ -171,3 +171,43 @@ def test_preamp_lines_refuse_a_netlist_without_them():
         model_bench.preamp_lines(COMPARATOR.replace("XIN FN", "XINX FN"))
     with pytest.raises(model_bench.spice.SimulationError):
         model_bench.preamp_lines("* nothing\n")
+
+
+# Stand-in CDAC: bit k's caps go to the references when UPk is high and to VCM when it is low
+STAND_IN_CDAC = """.subckt cdac_coarse TOPP TOPN VINP VINN VREFP VREFN VCM SMP TOP UP4 UP3 UP2 UP1 UP0 DN4 DN3 DN2 DN1 DN0 VDD VSS
+{bits}
+CDP TOPP VCM 1p
+CDN TOPN VCM 1p
+.ends
+"""
+
+
+def stand_in_setup(tmp_path, weights):
+    bits = []
+    for bit, weight in zip(range(4, -1, -1), weights):
+        bits += [f"BP{bit} bp{bit} 0 v=v(vcm) + (v(vrefp) - v(vcm)) * v(up{bit}) / 1.8",
+                 f"BN{bit} bn{bit} 0 v=v(vcm) + (v(vrefn) - v(vcm)) * v(up{bit}) / 1.8",
+                 f"CP{bit} TOPP bp{bit} {weight}p", f"CN{bit} TOPN bn{bit} {weight}p"]
+    (tmp_path / "header.spice").write_text("* stand-in corner\n.param vdd=1.8\n")
+    (tmp_path / "cells.spice").write_text(STAND_IN_CDAC.format(bits="\n".join(bits)))
+    return model_bench.spice.Setup({
+        "SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
+        "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_CORNER": "tt", "SIGNOFF_PROCESS": "tt", "SIGNOFF_VDD": "1.8",
+        "SIGNOFF_TEMP": "27"})
+
+
+def test_cdac_weights_of_a_stand_in_array_come_out_in_bit_order(tmp_path):
+    drawn = [16.4, 8.0, 3.9, 2.1, 1.0]
+    weights, dummy = model_bench.cdac_weights(stand_in_setup(tmp_path, drawn), "coarse")
+    scale = 32 / (sum(drawn) + drawn[4])
+    print(f"stand-in weights {[round(weight, 4) for weight in weights]}, dummy {dummy:.4f}")
+    assert weights == pytest.approx([scale * weight for weight in drawn], rel=1e-6)
+    assert dummy == pytest.approx(scale * drawn[4], rel=1e-6)
+
+
+def test_cdac_weights_fail_on_a_dead_bit(tmp_path):
+    setup = stand_in_setup(tmp_path, [16, 8, 4, 2, 1])
+    cells = setup.netlist.read_text().replace("v(up2) / 1.8", "0")
+    setup.netlist.write_text(cells)
+    with pytest.raises(ValueError):
+        model_bench.cdac_weights(setup, "coarse")
