@@ -223,13 +223,24 @@ def comparator_offset(setup, block):
     The deck reads the input v(topn) - v(topp) at which OUTP turns high. The model's comparator turns
     high when its input plus its offset is positive, so its offset is that trip point negated.
     """
-    body = (ROOT / "benches" / "comparator.sp").read_text().split("\n", 1)[1]
+    body = offset_deck((ROOT / "benches" / "comparator.sp").read_text(), block)
+    deck = "\n".join([f"* {block} comparator offset", setup.header_text(), setup.cells_text(body), body])
+    return model_offset(spice.values(spice.run(deck, setup.folder, f"model_offset_{block}")).get("offset_mv"))
+
+
+def offset_deck(text, block):
+    """The comparator deck without its title, on the given CDAC, ending once it prints its trip point."""
+    body = text.split("\n", 1)[1]
     if block == "fine":
         body, count = re.subn(r"\bcdac_coarse\b", "cdac_fine", body)
         if count != 1:
             raise spice.SimulationError("the comparator deck has no single coarse CDAC to replace")
-    deck = "\n".join([f"* {block} comparator offset", setup.header_text(), setup.cells_text(body), body])
-    return model_offset(spice.values(spice.run(deck, setup.folder, f"model_offset_{block}")).get("offset_mv"))
+
+    # Drop the decision-time run after the trip point, because it gives no term of the model
+    body, count = re.subn(r"(?ms)^(print offset_mv[ \t]*\n).*", r"\1.endc\n.end\n", body)
+    if count != 1:
+        raise spice.SimulationError("the comparator deck prints no offset_mv")
+    return body
 
 
 def model_offset(trip_mv):

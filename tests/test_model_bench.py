@@ -173,6 +173,25 @@ def test_preamp_lines_refuse_a_netlist_without_them():
         model_bench.preamp_lines("* nothing\n")
 
 
+def test_offset_deck_ends_at_the_trip_point_on_either_cdac():
+    text = (model_bench.ROOT / "benches" / "comparator.sp").read_text()
+    for block in ("coarse", "fine"):
+        body = model_bench.offset_deck(text, block)
+        print(f"{block} offset deck: {len(body.splitlines())} of {len(text.splitlines())} lines")
+        assert body.endswith("print offset_mv\n.endc\n.end\n")
+        assert "decision_ns" not in body and "tran 0.2n 183n" in body
+        assert ("cdac_fine" in body) == (block == "fine")
+        assert ("cdac_coarse" in body) == (block == "coarse")
+
+
+def test_offset_deck_refuses_a_deck_without_its_trip_point():
+    text = (model_bench.ROOT / "benches" / "comparator.sp").read_text()
+    with pytest.raises(model_bench.spice.SimulationError):
+        model_bench.offset_deck(text.replace("print offset_mv", "print offset"), "coarse")
+    with pytest.raises(model_bench.spice.SimulationError):
+        model_bench.offset_deck(text.replace("cdac_coarse", "cdac_other"), "fine")
+
+
 # Stand-in CDAC: bit k's caps go to the references when UPk is high and to VCM when it is low
 STAND_IN_CDAC = """.subckt cdac_coarse TOPP TOPN VINP VINN VREFP VREFN VCM SMP TOP UP4 UP3 UP2 UP1 UP0 DN4 DN3 DN2 DN1 DN0 VDD VSS
 {bits}
