@@ -11,8 +11,11 @@ ROOT = spice.ROOT
 
 CODE = 16
 RESIDUES = [-0.2, 0.2, -0.45, 0.45]
-SAMPLES = 16
-SAMPLE_CYCLES = 7
+
+# Nine conversions of four cycles keep the third harmonic on its own bin, shared only with the sixth,
+# and put the fifth and seventh, which the input switches also make, on other bins.
+SAMPLES = 9
+SAMPLE_CYCLES = 4
 REPEATS = 4
 WEIGHTS = 32
 NOISE_BAND = (1e3, 1e11)

@@ -27,6 +27,16 @@ def test_harmonics_any_phase():
         assert found == pytest.approx([1e-3, -4e-3], abs=1e-6)
 
 
+@pytest.mark.parametrize("order", [2, 4, 5, 7])
+def test_other_harmonics_stay_out_of_the_third(order):
+    count, cycles = model_bench.SAMPLES, model_bench.SAMPLE_CYCLES
+    angle = 2 * np.pi * cycles * np.arange(count) / count + 0.7
+    held = 0.47 * np.sin(angle) + 1e-3 * np.sin(order * angle + 0.4)
+    found = model_bench.harmonics(held, cycles, 0.47)
+    print(f"harmonic {order} of 1 mV on {count} samples: a2 {found[0]:.3g}, a3 {found[1]:.3g}")
+    assert found[1] == pytest.approx(0, abs=1e-9)
+
+
 def test_harmonics_refuses_a_record_without_the_sine():
     with pytest.raises(ValueError):
         model_bench.harmonics(np.zeros(model_bench.SAMPLES), model_bench.SAMPLE_CYCLES, 0.47)
