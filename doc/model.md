@@ -73,19 +73,21 @@ The `model` bench (`python3 -m reunite.model_bench`, in `signoff/reunite.toml`) 
 | mdac_estimate_error | the same run as the gain | 1 less the gain at the end of the estimate phase over the final gain |
 | mdac_shift_error | none | zero, because what the level-shift phase leaves is inside the measured gain |
 | coarse_parasitic | the same run, the summing nodes before the estimate phase | 32 (1/a - 1), with a the slope of the comparator input against the input |
-| sampler_a2, sampler_a3 | the chain on a 1.75 MHz sine at -0.5 dBFS, 16 coherent conversions at their ideal coarse codes, trim code 0 | held input rebuilt from each residue, its second and third harmonics projected on a memoryless term |
+| sampler_a2, sampler_a3 | the chain on a 1.78 MHz sine at -0.5 dBFS, 9 coherent conversions of 4 cycles at their ideal coarse codes, trim code 0 | held input rebuilt from each residue, its second and third harmonics projected on a memoryless term |
 | sampler_ktc_v | coarse CDAC tracking, `.noise` on the top plates | integrated differential noise, 1 kHz to 100 GHz |
 | fine_ktc_v | fine CDAC tracking, `.noise` on the top plates | as for the coarse CDAC |
-| coarse_weight4 to coarse_dummy, fine_weight4 to fine_dummy | each CDAC from the netlist, five copies with one bit on the references each, top plates open | differential top-plate swing of each copy for a reference swing at 1 MHz, scaled so that the bits and the dummy sum to 32 (coarse) or 64 (fine); the dummy is drawn as the LSB cap and is taken equal to it |
-| coarse_offset_v, fine_offset_v | the comparator bench's deck (`benches/comparator.sp`) on the coarse CDAC, and the same deck with the fine CDAC in its place | the trip point that the deck prints, negated |
+| coarse_weight4 to coarse_dummy, fine_weight4 to fine_dummy | each CDAC from the netlist, one array with each bit set alone on the references in turn, top plates open | differential top-plate swing for each bit for a reference swing at 1 MHz, scaled so that the bits and the dummy sum to 32 (coarse) or 64 (fine); the dummy is drawn as the LSB cap and is taken equal to it |
+| coarse_offset_v, fine_offset_v | the comparator bench's deck (`benches/comparator.sp`) on the coarse CDAC, and the same deck with the fine CDAC in its place, each ending once it prints its trip point | the trip point that the deck prints, negated |
 | coarse_noise_v, fine_noise_v | the comparator's tail and input pair taken from the netlist, `.noise` with both drains held at two thirds of the supply; a transient of one decision for the window | input-referred density integrated through an integrator of the window T, sinc^2(f T), from 1 kHz to 100 GHz, where T runs from the strobe to the preamplifier outputs falling to a third of the supply. Both comparators are the one cell and take the same figure |
 | mdac_noise_v | the stability deck's circuit (`benches/stability.sp`) with its loop probes open and its operating-point resistors silent, `.noise` on the output in each amplify phase | integrated differential output noise of the level-shift phase, 1 kHz to 100 GHz; the estimate phase's figure is printed beside it |
+
+The sampler run takes nine conversions, the fewest that keep the third harmonic on a bin of its own. With four cycles in nine samples the third harmonic falls on bin 3, which it shares only with the sixth, the second and seventh fall on bin 1 and the fourth and fifth on bin 2. The input switches' lag also makes a fifth harmonic, 40 uV at ss_cold against 74 uV of third in a sixteen-sample record, so a record that folds the fifth onto the third (eight samples of three cycles, for one) must not be used.
 
 The chain runs at reltol 1e-3, as the trim search on transistors does. ngspice's devices are silent in transient, so every noise term is an estimate from `.noise`, not sampled noise. The comparator's estimate leaves out the latch and the reset kT/C of the preamplifier outputs, which reach the input divided by the preamplifier's gain. The OTA's noise is taken from the level-shift phase alone, because that phase corrects the estimate phase's output, noise included, as it corrects its settling error (12-bit compact multiple-columns-shared-parallel pipeline-SAR ADC for high speed CIS, section 2.3).
 
 The bench runs at the corners only, where the header draws no mismatch, so the CDAC weights and the comparator offsets it takes are the nominal ones. The same bench run as a mismatch sample would take both from that sample's draw, but CI does not run it so.
 
-The tester's search (`reunite/tester.py`) then runs on the model with four repeats of every level, and the bench prints the code that it chose, the tester's estimate of the gain error there and the model's own gain error at that code, `gain_error_pct`, which the project row model_trim_gain_error holds to 0.15%. Last, a 4096-point coherent sine of 1997 cycles (1.950 MHz) at -0.5 dBFS is converted at that code, and `reunite/spectrum.py` gives `sndr_db`, `sfdr_db` and `enob`.
+The tester's search (`reunite/tester.py`) then runs on the model with four repeats of every level, and the bench prints the code that it chose, the tester's estimate of the gain error there and the model's own gain error at that code, `gain_error_pct`, which the project row model_trim_gain_error holds to 0.15%. The four repeats are needed at ss_cold. With two or one the tester's estimates there moved by up to 0.04%, and the search kept code 14, where the model's gain error is 0.161%, in place of code 13 (0.121%). Last, a 4096-point coherent sine of 1997 cycles (1.950 MHz) at -0.5 dBFS is converted at that code, and `reunite/spectrum.py` gives `sndr_db`, `sfdr_db` and `enob`.
 
 The staircase bench also converts its warm-up and ten levels on the model, at the trim code of its own search, with the MDAC's terms measured at that code and the two kT/C terms from its own short runs (`dc_parameters`). It prints the model's codes beside the transistors', `agreement_lsb` (the difference of the two worst code errors, the row model_agreement) and `level_difference_lsb`, the largest difference between the two code errors at any one level, so that an agreement by chance is seen.
 
@@ -106,9 +108,18 @@ These figures are from the model bench in the CI run of commit a0ef4ec (`.ci/run
 | coarse_offset_v, fine_offset_v (uV) | 87, 104 | 70, -102 | 77, 9 |
 | mdac_estimate_error | 0.068 | 0.100 | 0.060 |
 
+The sampler run now takes nine conversions in place of sixteen. `signoff sim` of the bench at each corner then gave the figures below, with the same trim codes, the same gain errors and every other parameter the same to its printed digits.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| sndr_db | 60.620 | 60.628 | 60.488 |
+| sfdr_db | 82.1 | 75.1 | 81.6 |
+| sampler_a2 (1/V) | -3.9e-5 | 2.2e-4 | 1.5e-5 |
+| sampler_a3 (1/V^2) | -0.00042 | -0.00297 | 0.00021 |
+
 Both CDACs' weights read binary to five digits at every corner, because the corners draw no mismatch and every bit is made of the same unit cell. `make sweep` repeats the weight and offset runs under the kit's mismatch draws (`doc/sweep.md`).
 
-The worst corner is ff_hot. Its spectrum is a flat floor of quantisation and noise with one spur at 0.958 MHz, 82 dB under the signal, which is no low-order harmonic of the input. Its trim search tried codes 16 (-1.20 %), 8 (+0.42 %), 12 (-0.48 %), 10 (-0.07 %) and 9 (+0.15 %) and kept 10, where the model's own gain error is 0.005 %. At ss_cold the third harmonic of the sampled input was 63.6 dB under the signal with the first input switches, which held the SNDR at 58.96 dB, and it is 74.9 dB down with the wider ones (`doc/notes/cdac-input-switch-linearity.md`). At tt the search keeps code 15, because its estimates at codes 15 and 16 lie within its resolution. With the planted fault `tests/faults/sampler_pfet_minimum.patch` applied to a copy, the model bench gave sndr_db = 34.97 at ss_cold and 57.97 at tt, so the row sndr_model misses at ss_cold.
+The worst corner is ff_hot. Its spectrum is a flat floor of quantisation and noise with one spur at 0.958 MHz, 82 dB under the signal, which is no low-order harmonic of the input. Its trim search tried codes 16 (-1.20 %), 8 (+0.42 %), 12 (-0.48 %), 10 (-0.07 %) and 9 (+0.15 %) and kept 10, where the model's own gain error is 0.005 %. At ss_cold the third harmonic of the sampled input was 63.6 dB under the signal with the first input switches, which held the SNDR at 58.96 dB, and it is 74.9 dB down with the wider ones (`doc/notes/cdac-input-switch-linearity.md`). At tt the search keeps code 15, because its estimates at codes 15 and 16 lie within its resolution. With the planted fault `tests/faults/sampler_pfet_minimum.patch` applied to a copy, the model bench gave sndr_db = 34.97 at ss_cold and 57.97 at tt, so the row sndr_model misses at ss_cold. With the nine-conversion sampler run the fault gave sampler_a3 = -0.286 and sndr_db = 35.50 at ss_cold.
 
 ## Logic bench and reset test
 
