@@ -202,7 +202,7 @@ def test_offset_deck_refuses_a_deck_without_its_trip_point():
         model_bench.offset_deck(text.replace("cdac_coarse", "cdac_other"), "fine")
 
 
-# Stand-in CDAC: bit k's caps go to the references when UPk is high and to VCM when it is low
+# Stand-in CDAC whose bit k caps go to the references when UPk is high and to VCM when it is low
 STAND_IN_CDAC = """.subckt cdac_coarse TOPP TOPN VINP VINN VREFP VREFN VCM SMP TOP UP4 UP3 UP2 UP1 UP0 DN4 DN3 DN2 DN1 DN0 VDD VSS
 {bits}
 CDP TOPP VCM 1p
