@@ -18,9 +18,9 @@ module coarse_cdac (
   always @(UP, DN, HELD) begin
     total = coarse_weight4 + coarse_weight3 + coarse_weight2 + coarse_weight1 + coarse_weight0
           + coarse_dummy;
-    LEVEL = REFERENCE * (coarse_weight4 * side(UP[4], DN[4]) + coarse_weight3 * side(UP[3], DN[3])
-                       + coarse_weight2 * side(UP[2], DN[2]) + coarse_weight1 * side(UP[1], DN[1])
-                       + coarse_weight0 * side(UP[0], DN[0])) / total;
+    LEVEL = REFERENCE * (coarse_weight4 * `SIDE(UP[4], DN[4]) + coarse_weight3 * `SIDE(UP[3], DN[3])
+                       + coarse_weight2 * `SIDE(UP[2], DN[2]) + coarse_weight1 * `SIDE(UP[1], DN[1])
+                       + coarse_weight0 * `SIDE(UP[0], DN[0])) / total;
 
     // Top plates as the comparator sees them, attenuated by the parasitic
     TOP = (HELD - LEVEL) * total / (total + coarse_parasitic);

@@ -59,9 +59,10 @@ package model_parameters;
   real fine_reset_ns = 0.5;
 
   // Bottom plate of one cap: 1 on VREFP, -1 on VREFN, 0 on VCM
-  function real side(input logic up, input logic down);
-    return (up === 1'b1 && down === 1'b0) ? 1.0 : (down === 1'b1 && up === 1'b0) ? -1.0 : 0.0;
-  endfunction
+  // A macro in place of a function, because Icarus spent about a quarter of each
+  // conversion in the calls that both CDACs make whenever a bit changes.
+  `define SIDE(up, down) \
+    (((up) === 1'b1 && (down) === 1'b0) ? 1.0 : ((down) === 1'b1 && (up) === 1'b0) ? -1.0 : 0.0)
 
   // Set one parameter by name
   function automatic bit assign_parameter(input string name, input real value);
