@@ -27,6 +27,16 @@ def test_harmonics_any_phase():
         assert found == pytest.approx([1e-3, -4e-3], abs=1e-6)
 
 
+@pytest.mark.parametrize("order", [2, 4, 5, 7])
+def test_other_harmonics_stay_out_of_the_third(order):
+    count, cycles = model_bench.SAMPLES, model_bench.SAMPLE_CYCLES
+    angle = 2 * np.pi * cycles * np.arange(count) / count + 0.7
+    held = 0.47 * np.sin(angle) + 1e-3 * np.sin(order * angle + 0.4)
+    found = model_bench.harmonics(held, cycles, 0.47)
+    print(f"harmonic {order} of 1 mV on {count} samples: a2 {found[0]:.3g}, a3 {found[1]:.3g}")
+    assert found[1] == pytest.approx(0, abs=1e-9)
+
+
 def test_harmonics_refuses_a_record_without_the_sine():
     with pytest.raises(ValueError):
         model_bench.harmonics(np.zeros(model_bench.SAMPLES), model_bench.SAMPLE_CYCLES, 0.47)
@@ -171,3 +181,62 @@ def test_preamp_lines_refuse_a_netlist_without_them():
         model_bench.preamp_lines(COMPARATOR.replace("XIN FN", "XINX FN"))
     with pytest.raises(model_bench.spice.SimulationError):
         model_bench.preamp_lines("* nothing\n")
+
+
+def test_offset_deck_ends_at_the_trip_point_on_either_cdac():
+    text = (model_bench.ROOT / "benches" / "comparator.sp").read_text()
+    for block in ("coarse", "fine"):
+        body = model_bench.offset_deck(text, block)
+        print(f"{block} offset deck: {len(body.splitlines())} of {len(text.splitlines())} lines")
+        assert body.endswith("print offset_mv\n.endc\n.end\n")
+        assert "decision_ns" not in body and "tran 0.2n 183n" in body
+        assert ("cdac_fine" in body) == (block == "fine")
+        assert ("cdac_coarse" in body) == (block == "coarse")
+
+
+def test_offset_deck_refuses_a_deck_without_its_trip_point():
+    text = (model_bench.ROOT / "benches" / "comparator.sp").read_text()
+    with pytest.raises(model_bench.spice.SimulationError):
+        model_bench.offset_deck(text.replace("print offset_mv", "print offset"), "coarse")
+    with pytest.raises(model_bench.spice.SimulationError):
+        model_bench.offset_deck(text.replace("cdac_coarse", "cdac_other"), "fine")
+
+
+# Stand-in CDAC whose bit k caps go to the references when UPk is high and to VCM when it is low
+STAND_IN_CDAC = """.subckt cdac_coarse TOPP TOPN VINP VINN VREFP VREFN VCM SMP TOP UP4 UP3 UP2 UP1 UP0 DN4 DN3 DN2 DN1 DN0 VDD VSS
+{bits}
+CDP TOPP VCM 1p
+CDN TOPN VCM 1p
+.ends
+"""
+
+
+def stand_in_setup(tmp_path, weights):
+    bits = []
+    for bit, weight in zip(range(4, -1, -1), weights):
+        bits += [f"BP{bit} bp{bit} 0 v=v(vcm) + (v(vrefp) - v(vcm)) * v(up{bit}) / 1.8",
+                 f"BN{bit} bn{bit} 0 v=v(vcm) + (v(vrefn) - v(vcm)) * v(up{bit}) / 1.8",
+                 f"CP{bit} TOPP bp{bit} {weight}p", f"CN{bit} TOPN bn{bit} {weight}p"]
+    (tmp_path / "header.spice").write_text("* stand-in corner\n.param vdd=1.8\n")
+    (tmp_path / "cells.spice").write_text(STAND_IN_CDAC.format(bits="\n".join(bits)))
+    return model_bench.spice.Setup({
+        "SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
+        "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_CORNER": "tt", "SIGNOFF_PROCESS": "tt", "SIGNOFF_VDD": "1.8",
+        "SIGNOFF_TEMP": "27"})
+
+
+def test_cdac_weights_of_a_stand_in_array_come_out_in_bit_order(tmp_path):
+    drawn = [16.4, 8.0, 3.9, 2.1, 1.0]
+    weights, dummy = model_bench.cdac_weights(stand_in_setup(tmp_path, drawn), "coarse")
+    scale = 32 / (sum(drawn) + drawn[4])
+    print(f"stand-in weights {[round(weight, 4) for weight in weights]}, dummy {dummy:.4f}")
+    assert weights == pytest.approx([scale * weight for weight in drawn], rel=1e-6)
+    assert dummy == pytest.approx(scale * drawn[4], rel=1e-6)
+
+
+def test_cdac_weights_fail_on_a_dead_bit(tmp_path):
+    setup = stand_in_setup(tmp_path, [16, 8, 4, 2, 1])
+    cells = setup.netlist.read_text().replace("v(up2) / 1.8", "0")
+    setup.netlist.write_text(cells)
+    with pytest.raises(ValueError):
+        model_bench.cdac_weights(setup, "coarse")
