@@ -22,7 +22,7 @@ The OTA is a plain telescopic cascode. Its loop gain at low frequency is 28 to 3
 
 The trim network hangs on node T, which joins each summing node through Ca = 4 u. Trim caps of 1-2-4-8-16 u go from T to the output when their bit is set and to VCM when it is clear, so the gain falls as the trim code rises. 36 shunt units go to the opposite side's output, which makes the trim bipolar and centres the range on the extracted core, and 175 more go to VCM, so that node T holds 246 units and one trim unit moves the gain by about 0.2%. Every capacitor that sets the gain or the trim step is the same drawn unit u, so that the ratios hold when the MIM edge term moves between cap corners. The unit counts live in `cells/mdac_units.tsv`, from which `scripts/mdac_caps.py` writes the schematic's units and `layout/mdac_core.tcl` draws them.
 
-The code is found once at 27 C. On transistors the search does not read output codes. It applies two DC levels 25 mV apart inside coarse code 16, reads the change of the MDAC output between them, and takes its sign against the ideal gain of 16. A first guess is drawn from the gains at code 16 and one more code, since the inverse gain is close to linear in the code, and the search then steps one code at a time until the error changes sign and keeps the nearer of the two codes. Wherever the error changes sign once, this is the code that five decisions from the MSB down and a neighbour check would keep, in two to four runs instead of five to seven. The gain is taken from a known input change rather than from the step across a coarse transition, because such a step carries the mismatch of up to 31 CDAC units and would be trimmed into the gain. The tester's own search reads the corrected output code across every coarse transition and needs many conversions per level, so it runs on the real-number model (`doc/model.md`). *reunite-sar datasheet*, section Production trim, describes it.
+The code is found once at 27 C. On transistors the search does not read output codes. It applies two DC levels 25 mV apart inside coarse code 16, reads the change of the MDAC output between them, and takes its sign against the ideal gain of 16. A first guess is drawn from the gains at code 16 and one more code, since the inverse gain is close to linear in the code, and the search then steps one code at a time until the error changes sign and keeps the nearer of the two codes. Wherever the error changes sign once, this is the code that five decisions from the MSB down and a neighbour check would keep, in one to three runs at the search tolerance instead of three to five. The gain is taken from a known input change rather than from the step across a coarse transition, because such a step carries the mismatch of up to 31 CDAC units and would be trimmed into the gain. The tester's own search reads the corrected output code across every coarse transition and needs many conversions per level, so it runs on the real-number model (`doc/model.md`). *reunite-sar datasheet*, section Production trim, describes it.
 
 ## Conversion timing
 
