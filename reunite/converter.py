@@ -31,13 +31,14 @@ def _input_pwl(levels, sign):
     return "pwl(" + " ".join(f"{time:.6g} {value:.9g}" for time, value in points) + ")"
 
 
-def deck(levels, trim_code, header, cells, top, title, extra_saves=()):
+def deck(levels, trim_code, header, cells, top, title, extra_saves=(), stop=None):
     """A deck that converts each level once, and keeps the output bits, DRDY and the supply current.
 
-    RST_N starts high and pulses low, because the logic's asynchronous reset acts on its falling
-    edge in d_cosim and a level held low from the operating point is never seen.
+    The run ends once the last code has been read, or at stop. RST_N starts high and pulses low,
+    because the logic's asynchronous reset acts on its falling edge in d_cosim and a level held
+    low from the operating point is never seen.
     """
-    stop = read_time(len(levels) - 1) + CLOCK
+    stop = read_time(len(levels) - 1) if stop is None else stop
     saves = ["i(vdd)", "v(drdy)", *(f"v({bit})" for bit in BITS), *extra_saves]
     lines = [f"* {title}", header, cells, f".include {top}",
              "VDD vdd 0 {vdd}", "VSS vss 0 0",
@@ -79,14 +80,14 @@ def decode(table, count, vdd):
     return codes
 
 
-def convert(setup, levels, trim_code, name, extra_saves=()):
-    """Codes for each level, and the run's table of saved vectors."""
+def convert(setup, levels, trim_code, name, extra_saves=(), stop=None, count=None):
+    """Codes of the first count levels (all by default), and the run's table of saved vectors."""
     folder = setup.folder
     spice.project_file("ctrl.spice", folder)
     top = spice.project_file("reunite_adc.spice", folder)
     needed = top.read_text() + (folder / "ctrl.spice").read_text()
-    text = deck(levels, trim_code, setup.header_text(), setup.cells_text(needed), top.name, name, extra_saves)
+    text = deck(levels, trim_code, setup.header_text(), setup.cells_text(needed), top.name, name, extra_saves, stop)
     spice.run(text, folder, name)
     saves = ["i(vdd)", "v(drdy)", *(f"v({bit})" for bit in BITS), *extra_saves]
     table = spice.read_table(folder / "converter.txt", saves)
-    return decode(table, len(levels), setup.vdd), table
+    return decode(table, len(levels) if count is None else count, setup.vdd), table

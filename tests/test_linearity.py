@@ -83,12 +83,12 @@ def test_agreement_compares_worst_errors():
     assert expected > 0.5
 
 
-def staircase_codes(offsets, warm_up=512):
-    """Warm-up code, then 1000 LSB/V through the staircase levels plus the given offsets by level."""
+def staircase_codes(offsets):
+    """1000 LSB/V through the staircase levels plus the given offsets by level."""
     codes = [50 + 100 * k for k in range(len(staircase.LEVELS))]
     for index, offset in offsets.items():
         codes[index] += offset
-    return [warm_up] + codes
+    return codes
 
 
 # Share of a lone error at the fifth level (0.05 V below the mean) that the fit leaves
@@ -98,7 +98,7 @@ FIFTH_LEVEL_SHARE = 1 - 1 / 10 - 0.05 ** 2 / 0.825
 @pytest.mark.parametrize("offset", [-2, 2])
 def test_staircase_figure_is_the_size_of_the_worst_error_of_either_sign(offset):
     codes = staircase_codes({4: offset})
-    errors = fit_errors(staircase.LEVELS, codes[1:])
+    errors = fit_errors(staircase.LEVELS, codes)
     assert errors[4] == pytest.approx(offset * FIFTH_LEVEL_SHARE, rel=1e-6)
     assert staircase.code_error_lsb(codes) == pytest.approx(2 * FIFTH_LEVEL_SHARE, rel=1e-6)
 
@@ -106,21 +106,15 @@ def test_staircase_figure_is_the_size_of_the_worst_error_of_either_sign(offset):
 def test_staircase_figure_picks_a_negative_worst_over_a_smaller_positive_error():
     # The fifth level's -2 LSB outweighs the eighth level's +1.5 LSB after the fit
     codes = staircase_codes({4: -2, 7: 1.5})
-    errors = fit_errors(staircase.LEVELS, codes[1:])
+    errors = fit_errors(staircase.LEVELS, codes)
     assert errors[4] < 0 < errors[7] < -errors[4]
     assert staircase.code_error_lsb(codes) == pytest.approx(-errors[4], rel=1e-9)
     assert staircase.code_error_lsb(staircase_codes({4: 2, 7: -1.5})) == pytest.approx(-errors[4], rel=1e-9)
 
 
-@pytest.mark.parametrize("warm_up", [0, 1023, -4000])
-def test_staircase_figure_leaves_out_the_warm_up_code(warm_up):
-    assert staircase.code_error_lsb(staircase_codes({}, warm_up)) == pytest.approx(0, abs=1e-9)
-    assert staircase.code_error_lsb(staircase_codes({4: -2}, warm_up)) == pytest.approx(2 * FIFTH_LEVEL_SHARE, rel=1e-6)
-
-
 @pytest.mark.parametrize("codes", [
     staircase_codes({})[1:],
-    staircase_codes({}) + [950],
+    [512] + staircase_codes({}),
     staircase_codes({3: math.nan}),
     staircase_codes({9: math.inf}),
     staircase_codes({})[:5] + [None] + staircase_codes({})[6:],
@@ -128,6 +122,20 @@ def test_staircase_figure_leaves_out_the_warm_up_code(warm_up):
 def test_staircase_figure_refuses_a_missing_or_garbled_code(codes):
     with pytest.raises(ValueError):
         staircase.code_error_lsb(codes)
+
+
+@pytest.mark.parametrize("warm_up", [0, 1023, -4000])
+def test_model_codes_leave_out_the_warm_up_code(warm_up):
+    codes = staircase_codes({4: -2})
+    assert staircase.without_warm_up([warm_up] + codes) == codes
+    assert staircase.code_error_lsb(staircase.without_warm_up([warm_up] + codes)) == pytest.approx(
+        2 * FIFTH_LEVEL_SHARE, rel=1e-6)
+
+
+@pytest.mark.parametrize("codes", [staircase_codes({}), [512] + staircase_codes({}) + [950], []])
+def test_model_codes_refuse_a_missing_or_extra_code(codes):
+    with pytest.raises(ValueError):
+        staircase.without_warm_up(codes)
 
 
 def test_largest_difference_by_level():

@@ -87,7 +87,7 @@ The bench runs at the corners only, where the header draws no mismatch, so the C
 
 The tester's search (`reunite/tester.py`) then runs on the model with four repeats of every level, and the bench prints the code that it chose, the tester's estimate of the gain error there and the model's own gain error at that code, `gain_error_pct`, which the project row model_trim_gain_error holds to 0.15%. Last, a 4096-point coherent sine of 1997 cycles (1.950 MHz) at -0.5 dBFS is converted at that code, and `reunite/spectrum.py` gives `sndr_db`, `sfdr_db` and `enob`.
 
-The staircase bench also converts its warm-up and ten levels on the model, at the trim code of its own search, with the MDAC's terms measured at that code and the two kT/C terms from its own short runs (`dc_parameters`). It prints the model's codes beside the transistors', `agreement_lsb` (the difference of the two worst code errors, the row model_agreement) and `level_difference_lsb`, the largest difference between the two code errors at any one level, so that an agreement by chance is seen.
+The staircase bench converts its ten levels on the transistors from the first conversion after reset. It also converts them on the model, after the model's own warm-up conversion, at the trim code of its own search, with the MDAC's terms measured at that code and the two kT/C terms from its own short runs (`dc_parameters`). It prints the model's codes beside the transistors', `agreement_lsb` (the difference of the two worst code errors, the row model_agreement) and `level_difference_lsb`, the largest difference between the two code errors at any one level, so that an agreement by chance is seen.
 
 ### Results of the model bench
 
