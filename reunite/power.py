@@ -7,8 +7,8 @@ import numpy as np
 
 from . import converter, spice
 
-LEVELS = [0.0, 0.31, -0.27, 0.13]
-MEASURED = 2
+LEVELS = [0.0, 0.31]
+MEASURED = 1
 
 
 def mean_power(table, start, stop, vdd):
@@ -35,10 +35,12 @@ def logic_power():
 def main():
     setup = spice.Setup()
     print(f"power bench at {setup.corner}", flush=True)
-    codes, table = converter.convert(setup, LEVELS, 16, "power")
-    print(f"codes {codes}", flush=True)
+    # Measure the conversion after the first one, and stop once it ends
     start = converter.FIRST_EDGE + converter.CONVERSION
-    analog = mean_power(table, start, start + MEASURED * converter.CONVERSION, setup.vdd)
+    stop = start + MEASURED * converter.CONVERSION
+    codes, table = converter.convert(setup, LEVELS, 16, "power", stop=stop, count=1)
+    print(f"first code {codes[0]}", flush=True)
+    analog = mean_power(table, start, stop, setup.vdd)
     logic = logic_power()
     print(f"analog_mw = {analog * 1e3:.4f}")
     print(f"logic_mw = {logic:.4f}")

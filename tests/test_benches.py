@@ -207,6 +207,26 @@ def test_decode_fails_without_drdy_or_with_a_half_level():
         converter.decode(table, 2, 1.8)
 
 
+def control_lines(text):
+    return text[text.index(".control"):].splitlines()
+
+
+def test_deck_stops_once_the_last_code_is_read():
+    levels = [0.0, 0.31, -0.27]
+    lines = control_lines(converter.deck(levels, 16, "* header", "* cells", "top.spice", "title"))
+    assert f"tran 1n {converter.read_time(2):.6g}" in lines
+    lines = control_lines(converter.deck(levels, 16, "* header", "* cells", "top.spice", "title", stop=520e-9))
+    assert "tran 1n 5.2e-07" in lines
+
+
+def test_power_window_is_one_whole_conversion_after_the_first():
+    start = converter.FIRST_EDGE + converter.CONVERSION
+    assert power.MEASURED == 1
+    assert start + power.MEASURED * converter.CONVERSION <= converter.read_time(len(power.LEVELS) - 1)
+    # The first code is out before the run stops
+    assert converter.read_time(0) < start + power.MEASURED * converter.CONVERSION
+
+
 def test_setup_needs_signoff_variables():
     with pytest.raises(spice.SimulationError):
         spice.Setup({})
