@@ -132,7 +132,7 @@ Run the logic bench and the reset test on the real-number model (`doc/model.md`)
     make logic
 
 Run the model bench at one corner: block runs of the circuit, the tester's trim on the model and the SNDR of a
-sine near Nyquist (about 9 minutes at ss_cold with one other run on the machine):
+sine near Nyquist (about 10 minutes at ss_cold with a few other runs on the machine):
 
     signoff sim signoff/reunite.toml model --corner ss_cold --samples 0
 
