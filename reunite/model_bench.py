@@ -12,8 +12,8 @@ ROOT = spice.ROOT
 CODE = 16
 RESIDUES = [-0.2, 0.2, -0.45, 0.45]
 
-# Nine conversions of four cycles keep the third harmonic on its own bin, shared only with the sixth,
-# and put the fifth and seventh, which the input switches also make, on other bins.
+# Nine conversions of four cycles put the third harmonic on a bin that only the sixth shares, and the
+# fifth and seventh, which the input switches also make, on other bins.
 SAMPLES = 9
 SAMPLE_CYCLES = 4
 REPEATS = 4

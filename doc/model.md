@@ -81,7 +81,7 @@ The `model` bench (`python3 -m reunite.model_bench`, in `signoff/reunite.toml`) 
 | coarse_noise_v, fine_noise_v | the comparator's tail and input pair taken from the netlist, `.noise` with both drains held at two thirds of the supply; a transient of one decision for the window | input-referred density integrated through an integrator of the window T, sinc^2(f T), from 1 kHz to 100 GHz, where T runs from the strobe to the preamplifier outputs falling to a third of the supply. Both comparators are the one cell and take the same figure |
 | mdac_noise_v | the stability deck's circuit (`benches/stability.sp`) with its loop probes open and its operating-point resistors silent, `.noise` on the output in each amplify phase | integrated differential output noise of the level-shift phase, 1 kHz to 100 GHz; the estimate phase's figure is printed beside it |
 
-The sampler run takes nine conversions, the fewest that keep the third harmonic on a bin of its own. With four cycles in nine samples the third harmonic falls on bin 3, which it shares only with the sixth, the second and seventh fall on bin 1 and the fourth and fifth on bin 2. The input switches' lag also makes a fifth harmonic, 40 uV at ss_cold against 74 uV of third in a sixteen-sample record, so a record that folds the fifth onto the third (eight samples of three cycles, for one) must not be used.
+The sampler run takes nine conversions, the fewest near this frequency that keep the third harmonic clear of the second, fourth, fifth and seventh. With four cycles in nine samples the third harmonic falls on bin 3, which it shares only with the sixth, the second and seventh fall on bin 1 and the fourth and fifth on bin 2. The input switches' lag also makes a fifth harmonic, 40 uV at ss_cold against 74 uV of third in a sixteen-sample record, so a record that folds the fifth onto the third (eight samples of three cycles, for one) must not be used.
 
 The chain runs at reltol 1e-3, as the trim search on transistors does. ngspice's devices are silent in transient, so every noise term is an estimate from `.noise`, not sampled noise. The comparator's estimate leaves out the latch and the reset kT/C of the preamplifier outputs, which reach the input divided by the preamplifier's gain. The OTA's noise is taken from the level-shift phase alone, because that phase corrects the estimate phase's output, noise included, as it corrects its settling error (12-bit compact multiple-columns-shared-parallel pipeline-SAR ADC for high speed CIS, section 2.3).
 
