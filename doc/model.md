@@ -60,7 +60,7 @@ You run the model from Python with `reunite/model.py`. `build(folder)` compiles 
 
 `make model` compiles the same bench into `build/model/reunite_run.vvp`, which takes `+input=FILE` (one differential input in volts a line), `+output=FILE` (one code a line), `+trim=N`, `+params=FILE` and `+seed=N`. Each input is presented from the start of its conversion, so it is held through the coarse tracking. A sine file therefore holds the value at each sampling instant. The bench stops with an error if a code is still missing four conversions after the last input.
 
-A run of 10^5 conversions took 24 to 27 s on this machine, with and without noise, while the CDACs called a function for the side of each bottom plate. They now take it from a macro (`SIDE` in `parameters.sv`), and a run of 32768 conversions gives the same codes in 18 to 27% less CPU. Each run also calls `$dist_normal` for every comparator decision, which costs about a sixth of it.
+A run of 10^5 conversions took 24 to 27 s on this machine, with and without noise, while the CDACs called a function for the side of each bottom plate. They now take it from a macro (`SIDE` in `parameters.sv`), and a run of 32768 conversions gives the same codes in 17.3 s of CPU against 22.5 s, the two run side by side. Each run also calls `$dist_normal` for every comparator decision, which costs about a sixth of it.
 
 ## Model bench
 
