@@ -1,5 +1,7 @@
 """Whole converter on a DC staircase"""
 
+import pathlib
+
 import numpy as np
 
 from . import spice
@@ -55,7 +57,7 @@ def deck(levels, trim_code, header, cells, top, title, extra_saves=(), stop=None
     for bit in BITS + ["drdy"]:
         lines.append(f"C{bit} {bit} vss 20f")
     lines += [".control", "save " + " ".join(saves), f"tran 1n {stop:.6g}",
-              "wrdata converter.txt " + " ".join(saves), ".endc", ".end"]
+              f"wrdata {title}.txt " + " ".join(saves), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -80,14 +82,19 @@ def decode(table, count, vdd):
     return codes
 
 
+def prepare(folder):
+    """Write the converter top and the control wrapper into a run folder; returns the top and the text they need."""
+    spice.project_file("ctrl.spice", folder)
+    top = spice.project_file("reunite_adc.spice", folder)
+    return top, top.read_text() + (pathlib.Path(folder) / "ctrl.spice").read_text()
+
+
 def convert(setup, levels, trim_code, name, extra_saves=(), stop=None, count=None):
     """Codes of the first count levels (all by default), and the run's table of saved vectors."""
     folder = setup.folder
-    spice.project_file("ctrl.spice", folder)
-    top = spice.project_file("reunite_adc.spice", folder)
-    needed = top.read_text() + (folder / "ctrl.spice").read_text()
+    top, needed = prepare(folder)
     text = deck(levels, trim_code, setup.header_text(), setup.cells_text(needed), top.name, name, extra_saves, stop)
     spice.run(text, folder, name)
     saves = ["i(vdd)", "v(drdy)", *(f"v({bit})" for bit in BITS), *extra_saves]
-    table = spice.read_table(folder / "converter.txt", saves)
+    table = spice.read_table(folder / f"{name}.txt", saves)
     return decode(table, len(levels) if count is None else count, setup.vdd), table

@@ -399,3 +399,9 @@ def test_session_raises_on_a_missing_vector_or_failed_measure(tmp_path):
 def test_run_raises_on_a_broken_deck(tmp_path):
     with pytest.raises(spice.SimulationError):
         spice.run("* broken\nR1 a 0 1k\nXU a missing_cell\n.op\n.end\n", tmp_path, "broken")
+
+
+def test_converter_deck_writes_its_table_under_its_own_name():
+    text = converter.deck([0.1, -0.2], 16, "* header", "* cells", "reunite_adc.spice", "staircase2")
+    assert "wrdata staircase2.txt i(vdd) v(drdy)" in text
+    assert "converter.txt" not in text
