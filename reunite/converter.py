@@ -13,6 +13,10 @@ FIRST_EDGE = 20e-9
 SAMPLE = 2 * CLOCK
 BITS = [f"dout{bit}" for bit in range(10)]
 
+# ngspice lowers trtol from 7 to 1 in a deck with XSPICE devices unless xtrtol is set. At 2 the
+# staircase at ss_cold keeps all ten codes with 30% fewer time points, while 3 moved six of them.
+TRTOL = 2
+
 
 def sample_time(index):
     """Coarse sampling instant of conversion index (the start of its cycle 2)."""
@@ -56,7 +60,7 @@ def deck(levels, trim_code, header, cells, top, title, extra_saves=(), stop=None
               + " ".join(f"dout{bit}" for bit in range(9, -1, -1)) + " drdy reunite_adc"]
     for bit in BITS + ["drdy"]:
         lines.append(f"C{bit} {bit} vss 20f")
-    lines += [".control", "save " + " ".join(saves), f"tran 1n {stop:.6g}",
+    lines += [".control", f"set xtrtol={TRTOL}", "save " + " ".join(saves), f"tran 1n {stop:.6g}",
               f"wrdata {title}.txt " + " ".join(saves), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -405,3 +405,10 @@ def test_converter_deck_writes_its_table_under_its_own_name():
     text = converter.deck([0.1, -0.2], 16, "* header", "* cells", "reunite_adc.spice", "staircase2")
     assert "wrdata staircase2.txt i(vdd) v(drdy)" in text
     assert "converter.txt" not in text
+
+
+def test_converter_deck_sets_its_own_truncation_tolerance():
+    text = converter.deck([0.1], 16, "* header", "* cells", "reunite_adc.spice", "power")
+    lines = text.splitlines()
+    assert f"set xtrtol={converter.TRTOL}" in lines
+    assert lines.index(f"set xtrtol={converter.TRTOL}") < next(i for i, line in enumerate(lines) if line.startswith("tran "))
