@@ -1,14 +1,11 @@
 """Staircase bench: trim at 27 C, then the whole converter on ten DC levels"""
 
-import concurrent.futures
-
 import numpy as np
 
 from . import converter, linearity, mdac, model, model_bench, spice, trim_bench
 
 LEVELS = [float(level) for level in np.linspace(-0.45, 0.45, 10) + 0.0004]
 WARM_UP = 0.0
-RUNS = 3
 
 
 def code_error_lsb(codes):
@@ -16,17 +13,6 @@ def code_error_lsb(codes):
     if len(codes) != len(LEVELS):
         raise ValueError(f"{len(codes)} codes where {len(LEVELS)} levels are due")
     return linearity.code_error(LEVELS, codes)
-
-
-def parts(levels, count=RUNS):
-    """Levels split in order into count runs, the longer runs first."""
-    if count < 1 or count > len(levels):
-        raise ValueError(f"{len(levels)} levels cannot fill {count} runs")
-    size, extra = divmod(len(levels), count)
-    bounds = [0]
-    for index in range(count):
-        bounds.append(bounds[-1] + size + (index < extra))
-    return [list(levels[bounds[index]:bounds[index + 1]]) for index in range(count)]
 
 
 def without_warm_up(codes):
@@ -45,14 +31,8 @@ def main():
         code, error, _ = trim_bench.tester_search(stage, log=lambda line: print(line, flush=True))
     print(f"trim code {code} at 27 C, gain error {100 * error:+.4f} %", flush=True)
 
-    # Convert the staircase with that code in three runs at once, each from reset
-    # The runs share nothing, so the bench takes the time of its longest run, a third of one
-    # run of all ten levels, and its CPU stays the same.
-    converter.prepare(setup.folder)
-    with concurrent.futures.ThreadPoolExecutor(RUNS) as pool:
-        runs = [pool.submit(converter.convert, setup, part, code, f"staircase{index}")
-                for index, part in enumerate(parts(LEVELS))]
-        codes = [output for run in runs for output in run.result()[0]]
+    # Convert the staircase with that code, the first level straight after reset
+    codes, _ = converter.convert(setup, LEVELS, code, "staircase")
     for level, output in zip(LEVELS, codes):
         print(f"input {level:+.4f} V: code {output}", flush=True)
 

@@ -170,17 +170,3 @@ def test_largest_difference_refuses_garbled_codes():
     with pytest.raises(ValueError):
         largest_difference(LEVELS, model, model[:-1] + [float("nan")])
 
-
-def test_staircase_parts_keep_every_level_in_order():
-    levels = list(range(10))
-    split = staircase.parts(levels, 3)
-    assert split == [[0, 1, 2, 3], [4, 5, 6], [7, 8, 9]]
-    assert [level for part in split for level in part] == levels
-    assert staircase.parts(levels, 1) == [levels]
-    assert [len(part) for part in staircase.parts(staircase.LEVELS)] == [4, 3, 3]
-
-
-@pytest.mark.parametrize("count", [0, -1, 11])
-def test_staircase_parts_refuse_an_impossible_split(count):
-    with pytest.raises(ValueError):
-        staircase.parts(list(range(10)), count)
