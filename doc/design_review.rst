@@ -56,22 +56,26 @@ cut, which read its netlists, benches and tests and reran its benches at tt and 
      - A binary search on the sign of the gain error stops on one side of 16 and leaves up to a
        whole trim step of error.
      - breaks trim_gain_error
-     - After five decisions the neighbouring code is measured and the nearer one kept.
+     - The search keeps the nearer of the two codes on either side of 16: five decisions and the
+       neighbour in the tester's search on the model, a first guess and a walk to the sign change
+       on transistors, which keeps the same code from the same measurements.
      - ``tests/test_trim.py``, trim_gain_error
    * - R7
      - About 1,200 BSIM4 devices make a staircase take 10 to 20 minutes, and CI would overrun a
        2-core machine.
      - erodes the CI margin
-     - One warm-up conversion, only measured nodes saved, searches run in one ngspice session so
-       that the circuit is parsed once.
-     - CI wall time in the README
+     - The staircase converts its ten levels from reset with no warm-up conversion and xtrtol=2,
+       only measured nodes are saved, searches run in one ngspice session so that the circuit is
+       parsed once and take their first guess from two codes, and ramp runs stop once their
+       figure is taken.
+     - CI profile by bench in ``doc/notes/ci-time.md`` (``scripts/ci_profile.py``)
    * - C1
      - A redundancy bench that puts the input at the ideal coarse threshold sees a residue of
        15.6 mV whatever the comparator offset is, so it cannot catch an offset that pushes the
        residue out of the fine range.
      - bench blind to its fault
-     - The bench finds the comparator's own trip point by bisection in each sample and reports the
-       larger residue just below and above it.
+     - The bench finds the comparator's own trip point on a bisection's grid in each sample and
+       reports the larger residue just below and above it.
      - redundancy bench (``trip_mv``, ``residue_peak_v``)
    * - C2
      - A start-up figure taken against the final current passes when the bias never starts, since

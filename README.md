@@ -102,14 +102,20 @@ on the drawn core (0.0001% at tt), against a target of 0.05%: the drawn core's l
 the estimate phase and 4.2 MHz in the level-shift phase at ss_cold, against 7.0 MHz on the schematic, and the
 memory makes most of the 0.053% line error there.
 
-That CI run (build, 235 tests and both sign-offs) took 49 min 29 s of wall time and 284 core minutes of CPU
-(user and system time of every process) on this 8-core machine. That is over the budget of 200 core minutes
-and the 30-minute aim, and it is listed in `signoff/pending` as ci_time. A second clean-clone run, of commit fc032f8, which changes only documents, gave the same figures and verdicts in 44 min 5 s and 267 core minutes. The runs of 1fc1bea and cc4e690, before
-the holding comparator, the wider input switches and the model's comparator and OTA terms, took 178 and 160
-core minutes. Part of the rise comes from the circuits, but the rest is not yet explained
-(`doc/notes/ci-time.md`). The runs were shortened earlier without dropping a sample or a corner: the chain
-benches drive their controls through resistors in place of kit buffers, quiet phases take longer time steps,
-and the trim search decides at reltol 1e-3 and measures its chosen code again at 1e-4.
+That CI run (build, 235 tests and both sign-offs) took 49 min 29 s and 284 core minutes on another 8-core
+machine. A clean-clone run of 68e41da on this one took 82.7 minutes and 450.7 core minutes and ended in SIGNOFF
+FAIL, because the staircase at ss_cold passed its 40-minute time-out. Its profile by bench and the cuts that
+followed are in `doc/notes/ci-time.md`. The comparator bench's ramp runs stop once the trip point is bracketed,
+the trim and redundancy searches take a first guess from their own readings and keep the codes and trip points
+that the bisections keep, the model bench takes its weights, offsets and sampler from shorter runs, the power
+bench measures one conversion, and the staircase drops its warm-up conversion and converts with xtrtol=2, which
+keeps its ten codes at ss_cold with 30% fewer time points. Every figure that these cuts touch moved by less than
+5% of its row's margin in the runs recorded in the note. A clean-clone run of 906d4ef, which converted the
+staircase in three runs at once, held more simulations than cores and passed the time-outs of the staircase and
+trim benches at ss_cold, so the split was taken out again (38e0a7a). The whole CI has not yet been run on
+38e0a7a, no run held to two cores has been made, and ci_time stays in `signoff/pending`. The earlier cuts drive
+the chain benches' controls through resistors in place of kit buffers, give quiet phases longer time steps, and
+run the trim search's decisions at reltol 1e-3 and its chosen code again at 1e-4.
 
 ## Running it
 
