@@ -182,17 +182,41 @@ codes with 17,328 time points in place of about 23,000, so the converter deck se
 
 A clean clone of 906d4ef (the cuts above with the staircase in three runs at once, without `xtrtol=2`), run
 as `python3 scripts/ci_profile.py record ... -- bash .ci/run` with CI=true and an empty HOME on this 8-core
-machine, ended in SIGNOFF_VERDICT after AFTER_WALL minutes and AFTER_CPU core minutes. For its first 55 minutes
-two to three single runs shared the machine.
+machine, ended in SIGNOFF FAIL (the mdac_core configuration SIGNOFF PASS) after 78.7 minutes and 368.0 core minutes. For its first 55 minutes
+one to three single runs outside CI shared the machine.
 
-AFTER_TABLE
+| Bench | Runs | Core minutes | Longest run (min) | Time-out (min) |
+|---|---|---|---|---|
+| reunite: staircase | 3 | 132.2 | 40.0 (ss_cold) | 40 |
+| reunite: trim | 23 | 90.5 | 30.0 (ss_cold) | 30 |
+| reunite: redundancy | 20 | 46.2 | 3.7 (tt_sample_3) | 20 |
+| reunite: model | 3 | 29.1 | 11.9 (ss_cold) | 20 |
+| reunite: model under fault sampler_pfet_minimum | 3 | 27.7 | 9.9 (ss_cold) | 20 |
+| reunite: comparator | 33 | 24.4 | 1.3 (tt_sample_23) | 30 |
+| reunite: residue | 3 | 10.6 | 7.4 (ss_cold) | 20 |
+| reunite: power | 1 | 6.1 | 7.8 (tt) | 30 |
+| reunite: flow | 1 | 4.8 | 6.5 (tt) | 15 |
+| outside sign-off | 18 | 2.9 | 78.7 (bash) |  |
+| reunite: headroom | 1 | 1.7 | 1.8 (ss_cold) | 10 |
+| reunite: startup | 3 | 1.2 | 0.6 (ff_hot) | 30 |
+| reunite: stability | 3 | 1.2 | 0.6 (tt) | 30 |
+| reunite: startup under fault bias_startup_gate | 3 | 1.0 | 0.3 (ff_hot) | 30 |
+| mdac_core: ota_gain | 3 | 0.1 | 0.0 (ff_hot) | 30 |
+| reunite: logic under fault logic_overlap_offset | 1 | 0.0 | 0.0 (tt) | 30 |
+| reunite: logic | 1 | 0.0 | 0.0 (tt) | 30 |
+
+Sampled 379.8 core minutes of the 368.0 that the whole run used, in 78.7 minutes of wall time (exit 1).
+
+The sampled CPU exceeds the wait4 total, which leaves out processes whose parents did not wait for them, as
+in the runs that timed out. The trim bench at ss_cold and the staircase at ss_cold show their time-outs as
+their longest runs.
 
 The staircase and the trim bench at ss_cold passed their time-outs (see Staircase and power benches), so
 staircase_corners, model_agreement and trim_range had no value in that run. Commit 38e0a7a returns the
 staircase to one converter run and keeps `xtrtol=2`. It has not been run whole, and no run held to two cores has
-been made, so ci_time stays in `signoff/pending`. From the runs above, one converter run at `xtrtol=2` takes
-about 24 minutes of CPU at ss_cold, so the staircase takes about 28 minutes alone, and its row in a CI of eight
-jobs stays over half its 40-minute time-out. The bench's cost is device evaluation at the time points of the
+been made, so ci_time stays in `signoff/pending`. From the runs above, one converter run at `xtrtol=2` took
+about 24 minutes of CPU at ss_cold under a load of about ten runs, so the staircase stays over half its
+40-minute time-out in a CI of eight jobs. The bench's cost is device evaluation at the time points of the
 two SARs' decisions, which the settings tried here do not cut further without moving codes.
 
 Runs:
