@@ -81,10 +81,7 @@ def project_file(name, folder):
     """Copy a file of cells/ into the run folder with the project's root written in."""
     text = (ROOT / "cells" / name).read_text().replace("$ROOT", str(ROOT))
     target = pathlib.Path(folder) / name
-
-    # Leave an identical copy alone, so that runs started together never read it while it is rewritten
-    if not target.is_file() or target.read_text() != text:
-        target.write_text(text)
+    target.write_text(text)
     return target
 
 
