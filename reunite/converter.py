@@ -14,7 +14,8 @@ SAMPLE = 2 * CLOCK
 BITS = [f"dout{bit}" for bit in range(10)]
 
 # ngspice lowers trtol from 7 to 1 in a deck with XSPICE devices unless xtrtol is set. At 2 the
-# staircase at ss_cold keeps all ten codes with 30% fewer time points, while 3 moved six of them.
+# staircase keeps its ten codes at tt and ss_cold with a quarter fewer time points, while 3 moved six
+# of them at ss_cold.
 TRTOL = 2
 
 

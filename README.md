@@ -109,7 +109,7 @@ followed are in `doc/notes/ci-time.md`. The comparator bench's ramp runs stop on
 the trim and redundancy searches take a first guess from their own readings and keep the codes and trip points
 that the bisections keep, the model bench takes its weights, offsets and sampler from shorter runs, the power
 bench measures one conversion, and the staircase drops its warm-up conversion and converts with xtrtol=2, which
-keeps its ten codes at ss_cold with 30% fewer time points. Every figure that these cuts touch moved by less than
+keeps its ten codes at tt and ss_cold with about 26% fewer time points. Every figure that these cuts touch moved by less than
 5% of its row's margin in the runs recorded in the note. A clean-clone run of 906d4ef, which converted the
 staircase in three runs at once, held more simulations than cores and passed the time-outs of the staircase and
 trim benches at ss_cold, so the split was taken out again (38e0a7a). The whole CI has not yet been run on

@@ -110,9 +110,11 @@ and the converter run ends once its last code is read. The converter deck sets `
 settings). The model keeps its own warm-up conversion, which costs nothing and keeps its noise draws in order.
 Without the warm-up, with the default tolerance, the codes were the ten of 68e41da at tt and ss_cold (51, 154,
 256, 358, 461, 563, 666, 768, 870, 973 at tt and 51, 153, 256, 358, 461, 563, 665, 767, 870, 973 at ss_cold),
-so code_error_lsb (0.40 and 0.685 LSB) and agreement_lsb are unchanged there. With `xtrtol=2` the whole
-staircase at ss_cold gave the same ten codes in 17,328 time points and 1,426 s of CPU. No whole staircase at tt
-or ff_hot had been run with `xtrtol=2` when it was committed (a4a00bb).
+so code_error_lsb (0.40 and 0.685 LSB) and agreement_lsb are unchanged there. With `xtrtol=2` the converter
+run gave the same ten codes at ss_cold in 17,328 time points and 1,426 s of CPU (23,526 points before) and at tt
+in 17,284 points and 1,289 s (23,261 before), and the power bench's analog power at tt read 0.7658 mW against
+0.7653 mW, with DRDY edges up to 0.15 ns apart. No staircase at ff_hot had been run with `xtrtol=2` when it was
+committed (a4a00bb).
 
 The power bench converts two levels and averages the supply over the second conversion, which it ends on, in
 place of four levels and two conversions. It gave 0.8643 mW (0.7653 analog, 0.0990 logic) in place of 0.8656 mW,
@@ -175,8 +177,10 @@ not fall with the code (20: -0.52%, 18: -0.44%, 17: +0.49%), because a device wh
 the tolerance is not evaluated again, and the MDAC's accuracy lies in such small moves. Neither setting is
 used.
 
-`xtrtol=2` was run on the whole staircase at ss_cold, the corner whose codes `xtrtol=3` moved, and kept all ten
-codes with 17,328 time points in place of about 23,000, so the converter deck sets it.
+`xtrtol=2` was run on the converter at ss_cold, the corner whose codes `xtrtol=3` moved, and at tt, and kept all
+ten codes at both with about 26% fewer time points, so the converter deck sets it. Note that the staircase's
+converter runs at the default reltol of 1e-3, while the comparator bench needs 1e-4 for its trip point
+(`doc/notes/comparator-reltol.md`). The codes' sensitivity to these settings is a reason to review that choice.
 
 ## After the cuts
 
