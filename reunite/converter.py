@@ -1,7 +1,5 @@
 """Whole converter on a DC staircase"""
 
-import pathlib
-
 import numpy as np
 
 from . import spice
@@ -87,17 +85,12 @@ def decode(table, count, vdd):
     return codes
 
 
-def prepare(folder):
-    """Write the converter top and the control wrapper into a run folder; returns the top and the text they need."""
-    spice.project_file("ctrl.spice", folder)
-    top = spice.project_file("reunite_adc.spice", folder)
-    return top, top.read_text() + (pathlib.Path(folder) / "ctrl.spice").read_text()
-
-
 def convert(setup, levels, trim_code, name, extra_saves=(), stop=None, count=None):
     """Codes of the first count levels (all by default), and the run's table of saved vectors."""
     folder = setup.folder
-    top, needed = prepare(folder)
+    spice.project_file("ctrl.spice", folder)
+    top = spice.project_file("reunite_adc.spice", folder)
+    needed = top.read_text() + (folder / "ctrl.spice").read_text()
     text = deck(levels, trim_code, setup.header_text(), setup.cells_text(needed), top.name, name, extra_saves, stop)
     spice.run(text, folder, name)
     saves = ["i(vdd)", "v(drdy)", *(f"v({bit})" for bit in BITS), *extra_saves]
