@@ -86,7 +86,7 @@ If a SAR's decisions are not all in when its window closes, the logic fills the 
 
 RST_N resets the control logic asynchronously. While it is low, the cycle counter is parked in cycle 9, both SARs are cleared and DOUT and DRDY are low. The first rising CLK edge after RST_N rises starts cycle 0 of the first conversion. That conversion's sample is taken on the third rising edge, and its word comes with the first DRDY on the sixteenth. The words of every later conversion follow ten cycles apart. A reset during a conversion abandons it, and the converter starts again in the same way.
 
-The logic has no reset synchroniser, so you should release RST_N away from a rising CLK edge. The converter benches hold RST_N low from 2 to 10 ns and give the first rising CLK edge at 20 ns. When you simulate the netlist with the d_cosim model of the logic, pulse RST_N low after the operating point, as the benches do. The model acts on the falling edge, and it sees a level held low from time zero only because the build passes `--x-initial-edge` to Verilator (design note *ctrl: Verilator model never reset*).
+The logic has no reset synchroniser, so you should release RST_N away from a rising CLK edge. The converter benches hold RST_N low from 2 to 10 ns and give the first rising CLK edge at 20 ns. When you simulate the netlist with the d_cosim model of the logic, build that model with `make build` (target `cosim`), which widens the stock `vlnggen` shim for the 40-bit output vector; a model built by the stock `vlnggen` drops C_SMP_I, C_TOP_I, C_EN and C_UP4 to C_UP0, and the converter never samples (design note *ctrl: d_cosim output vector wider than 32 bits*). Pulse RST_N low after the operating point, as the benches do. The model acts on the falling edge, and it sees a level held low from time zero only because the build passes `--x-initial-edge` to Verilator (design note *ctrl: Verilator model never reset*).
 
 ### Production trim
 
