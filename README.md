@@ -112,8 +112,11 @@ bench measures one conversion, and the staircase drops its warm-up conversion an
 keeps its ten codes at tt and ss_cold with about 26% fewer time points. Every figure that these cuts touch moved by less than
 5% of its row's margin in the runs recorded in the note. A clean-clone run of 906d4ef, which converted the
 staircase in three runs at once, held more simulations than cores and passed the time-outs of the staircase and
-trim benches at ss_cold, so the split was taken out again (38e0a7a). The whole CI has not yet been run on
-38e0a7a, no run held to two cores has been made, and ci_time stays in `signoff/pending`. The earlier cuts drive
+trim benches at ss_cold, so the split was taken out again (38e0a7a). Clean-clone runs of c2b6bce, which keeps
+the cuts of 38e0a7a, each with the machine to itself, took 31.7 minutes and 186.9 core minutes
+on 8 cores and 95.8 minutes and 173.1 core minutes held to two cores, both SIGNOFF PASS with the same figures
+and every bench's longest run under half its time-out. The wall time on 8 cores is over its 30 minutes, and an
+earlier run of the same code took about 50, so ci_time stays in `signoff/pending`. The earlier cuts drive
 the chain benches' controls through resistors in place of kit buffers, give quiet phases longer time steps, and
 run the trim search's decisions at reltol 1e-3 and its chosen code again at 1e-4.
 

@@ -54,4 +54,4 @@ Every row is met with the MDAC core extracted, but some block budgets of the pla
 | OTA tail current at ff_hot | about 430 uA | 280 uA | the constant-gm bias follows the resistor and the mobility; the power row is held at tt only |
 | OTA saturation margin at tt and ff_hot | 89.7 and 28.7 mV | 100 mV at ss_cold | from headroom runs on the extracted core before the trim switches moved (`doc/notes/mdac_core-common-mode-replica.md`); the row holds ss_cold (datasheet, OTA saturation margin) |
 | Coarse comparator offset sigma | about 2.1 mV | 2.0 mV | the locked row, mean plus or minus 3 sigma within 10 mV, is met (datasheet, coarse comparator offset) |
-| CI time | 49 min 29 s and 284 core minutes (clean-clone run of a0ef4ec); 178 and 160 core minutes before the holding comparator, the wider input switches and the model's new terms | 30 min, 200 core minutes | over the budget, listed as ci_time in `signoff/pending`; `doc/notes/ci-time.md` |
+| CI time | 31.7 min and 186.9 core minutes on 8 cores, 95.8 min and 173.1 core minutes held to two cores (clean-clone runs of c2b6bce, each with the machine to itself); about 50 min in an earlier run of the same code; 49 min 29 s and 284 core minutes for a0ef4ec | 30 min, 200 core minutes, two cores within 100 min | the 30 minutes missed, listed as ci_time in `signoff/pending`; `doc/notes/ci-time.md` |

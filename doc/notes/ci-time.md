@@ -217,11 +217,12 @@ their longest runs.
 
 The staircase and the trim bench at ss_cold passed their time-outs (see Staircase and power benches), so
 staircase_corners, model_agreement and trim_range had no value in that run. Commit 38e0a7a returns the
-staircase to one converter run and keeps `xtrtol=2`. It has not been run whole, and no run held to two cores has
-been made, so ci_time stays in `signoff/pending`. From the runs above, one converter run at `xtrtol=2` took
-about 24 minutes of CPU at ss_cold under a load of about ten runs, so the staircase stays over half its
-40-minute time-out in a CI of eight jobs. The bench's cost is device evaluation at the time points of the
-two SARs' decisions, which the settings tried here do not cut further without moving codes.
+staircase to one converter run and keeps `xtrtol=2`. When this section was written it had not been run whole.
+From the runs above, one converter run at `xtrtol=2` took about 24 minutes of CPU at ss_cold under a load of
+about ten runs, from which the staircase was expected to stay over half its 40-minute time-out in a CI of
+eight jobs; the runs of c2b6bce below, with the machine to themselves, kept it under half. The bench's cost is
+device evaluation at the time points of the two SARs' decisions, which the settings tried here do not cut
+further without moving codes.
 
 Runs:
 
@@ -236,6 +237,53 @@ Runs:
 
 The solver settings were tried on copies of the staircase's converter deck, cut to three conversions, run in
 plain ngspice with the run folder's start-up file (SPICE_USERINIT_DIR) and `rusage all`.
+
+## Runs of c2b6bce
+
+The circuits, bench decks and searches of c2b6bce are those of 38e0a7a; the commits between change how the converter
+and `project_file` write a run folder's files, and documents. Two clean clones of c2b6bce were run with CI=true and an empty
+HOME, one after the other, each with the machine to itself: first on all 8 cores, then held to two cores,
+where signoff takes its job count from the process's CPU set and so ran two jobs:
+
+    python3 scripts/ci_profile.py record build/ci8.jsonl -- bash .ci/run                   # in a clean clone
+    taskset -c 0,1 python3 scripts/ci_profile.py record build/ci2.jsonl -- bash .ci/run    # in another
+    python3 scripts/ci_profile.py table build/ci8.jsonl
+
+Both exited 0 with SIGNOFF PASS for both configurations, and their `values.csv` give the same row, place, value
+and unit on every line.
+
+| Bench | Core minutes, 8 cores | Longest run (min), 8 cores | Core minutes, 2 cores | Longest run (min), 2 cores | Time-out (min) |
+|---|---|---|---|---|---|
+| reunite: trim | 51.7 | 7.5 (ff_hot) | 47.0 | 6.8 (ss_cold) | 30 |
+| reunite: staircase | 50.6 | 17.3 (tt) | 43.1 | 15.7 (ff_hot) | 40 |
+| reunite: redundancy | 25.4 | 1.8 (tt_sample_3) | 23.5 | 1.8 (tt_sample_11) | 20 |
+| reunite: model | 17.1 | 6.0 (ss_cold) | 16.1 | 5.8 (ss_cold) | 20 |
+| reunite: model under fault sampler_pfet_minimum | 13.1 | 4.6 (ss_cold) | 14.2 | 5.1 (ss_cold) | 20 |
+| reunite: comparator | 12.7 | 0.5 (tt_sample_10) | 12.7 | 0.5 (tt_sample_10) | 30 |
+| reunite: residue | 5.2 | 1.9 (ff_hot) | 5.6 | 2.2 (tt) | 20 |
+| reunite: flow | 2.9 | 3.3 (tt) | 2.4 | 2.7 (tt) | 15 |
+| reunite: power | 2.7 | 2.7 (tt) | 2.9 | 2.9 (tt) | 30 |
+| outside sign-off | 1.5 | | 1.4 | | |
+| reunite: headroom | 0.8 | 0.8 (ss_cold) | 1.0 | 1.0 (ss_cold) | 10 |
+| reunite: stability | 0.6 | 0.2 (ff_hot) | 0.6 | 0.2 (ss_cold) | 30 |
+| reunite: startup | 0.6 | 0.2 (tt) | 0.5 | 0.2 (ff_hot) | 30 |
+| reunite: startup under fault bias_startup_gate | 0.5 | 0.2 (tt) | 0.6 | 0.2 (ff_hot) | 30 |
+| mdac_core: ota_gain | 0.1 | 0.0 (tt) | 0.0 | 0.0 (tt) | 30 |
+| reunite: logic, and under fault logic_overlap_offset | 0.0 | 0.0 (tt) | 0.0 | 0.0 (tt) | 30 |
+
+| Run | Wall time (min) | Core minutes (wait4) | reunite spec, faults (s) |
+|---|---|---|---|
+| 8 cores | 31.7 | 186.9 | 1334, 523 |
+| 2 cores | 95.8 | 173.1 | 4830, 876 |
+
+In both runs every bench's longest run is under half its time-out, and the core minutes are under 200; the
+two-core run is inside its 100 minutes with 4.2 to spare. The wall time on 8 cores is 1.7 minutes over the 30
+minutes, so ci_time stays in `signoff/pending`. On 8 cores the spec checks take about their CPU over eight
+(about 172 core minutes in 22.2 minutes), and the planted faults then run for 8.7 minutes, in which the model
+bench under the sampler fault has the longest run, 4.6 minutes. An earlier clean-clone run of c2b6bce on this machine, not profiled, took about 50
+minutes on 8 cores, so the wall time depends on what the machine is doing besides; these two runs are the
+best case, and a loaded machine was not measured.
+
 
 ## Earlier cuts
 
