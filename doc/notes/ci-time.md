@@ -240,9 +240,9 @@ plain ngspice with the run folder's start-up file (SPICE_USERINIT_DIR) and `rusa
 
 ## Runs of c2b6bce
 
-The circuits, bench decks and searches of c2b6bce are those of 38e0a7a; the commits between change how the converter
-and `project_file` write a run folder's files, and documents. Two clean clones of c2b6bce were run with CI=true and an empty
-HOME, one after the other, each with the machine to itself: first on all 8 cores, then held to two cores,
+The circuits, bench decks and searches of c2b6bce are those of 38e0a7a; the commits between change how the
+converter and `project_file` write a run folder's files, and documents. Two clean clones of c2b6bce were run
+with CI=true and an empty HOME, one after the other, each with the machine to itself: first on all 8 cores, then held to two cores,
 where signoff takes its job count from the process's CPU set and so ran two jobs:
 
     python3 scripts/ci_profile.py record build/ci8.jsonl -- bash .ci/run                   # in a clean clone
@@ -280,10 +280,9 @@ In both runs every bench's longest run is under half its time-out, and the core 
 two-core run is inside its 100 minutes with 4.2 to spare. The wall time on 8 cores is 1.7 minutes over the 30
 minutes, so ci_time stays in `signoff/pending`. On 8 cores the spec checks take about their CPU over eight
 (about 172 core minutes in 22.2 minutes), and the planted faults then run for 8.7 minutes, in which the model
-bench under the sampler fault has the longest run, 4.6 minutes. An earlier clean-clone run of c2b6bce on this machine, not profiled, took about 50
-minutes on 8 cores, so the wall time depends on what the machine is doing besides; these two runs are the
-best case, and a loaded machine was not measured.
-
+bench under the sampler fault has the longest run, 4.6 minutes. An earlier clean-clone run of c2b6bce, not
+profiled, took about 50 minutes on 8 cores, so the wall time depends on what the machine is doing besides;
+these two runs are the best case, and a loaded machine was not measured.
 
 ## Earlier cuts
 
