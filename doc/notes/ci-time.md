@@ -242,8 +242,8 @@ plain ngspice with the run folder's start-up file (SPICE_USERINIT_DIR) and `rusa
 
 The circuits, bench decks and searches of c2b6bce are those of 38e0a7a; the commits between change how the
 converter and `project_file` write a run folder's files, and documents. Two clean clones of c2b6bce were run
-with CI=true and an empty HOME, one after the other, each with the machine to itself: first on all 8 cores, then held to two cores,
-where signoff takes its job count from the process's CPU set and so ran two jobs:
+with CI=true and an empty HOME, one after the other, each with the machine to itself: first on all 8 cores,
+then held to two cores, where signoff takes its job count from the process's CPU set and so ran two jobs:
 
     python3 scripts/ci_profile.py record build/ci8.jsonl -- bash .ci/run                   # in a clean clone
     taskset -c 0,1 python3 scripts/ci_profile.py record build/ci2.jsonl -- bash .ci/run    # in another
